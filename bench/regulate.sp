@@ -1,0 +1,107 @@
+* ccp regulate bench: whole circuit at 20 uA into 50 pF, default code
+* ==============================================================================
+* regulate.sp  Regulation, ripple and efficiency
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+* the IP draws from VDD alone, the bench buffers from VDRV
+VSUP VSUP 0 {vdd}
+RSUP VSUP VDD 1
+VDRV VDRV 0 {vdd}
+
+VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+VEN  ENS  0 pulse(0 {vdd} 260n 1n 1n 1 2)
+VT0  T0S  0 {vdd}
+VT1  T1S  0 {vdd}
+VT2  T2S  0 0
+XBC  CLKS 0 0 VDRV VDRV CLK  sky130_fd_sc_hd__buf_2
+XBE  ENS  0 0 VDRV VDRV EN   sky130_fd_sc_hd__buf_2
+XB0  T0S  0 0 VDRV VDRV TR0  sky130_fd_sc_hd__buf_2
+XB1  T1S  0 0 VDRV VDRV TR1  sky130_fd_sc_hd__buf_2
+XB2  T2S  0 0 VDRV VDRV TR2  sky130_fd_sc_hd__buf_2
+VREFS REFS 0 1.2
+RREF  REFS VREF 10k
+
+* ------------------------------------------------------------------------------
+* Device and load
+* ------------------------------------------------------------------------------
+.include build/ccp_ctrl.spice
+.include netlist/ccp_top.spice
+XTOP VDD 0 CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+IL VOUT 0 20u
+CL VOUT 0 50p
+
+* Start just below regulation, so a pump that cannot hold 20 uA never reads high.
+.ic v(VOUT)=3.90 v(xtop.vmid)={vdd+1.05}
++   v(xtop.xs1.pw)={vdd} v(xtop.xs1.nw)={vdd+1.05} v(xtop.xs2.pw)={vdd+1.05} v(xtop.xs2.nw)=3.90
+.tran 0.1n 5.5u
+
+.control
+run
+
+* regulated output over a settled window, in two halves
+meas tran vout_mean avg v(VOUT) from=1.5u to=5.5u
+meas tran vh1 avg v(VOUT) from=1.5u to=3.5u
+meas tran vh2 avg v(VOUT) from=3.5u to=5.5u
+let drift_mv = 1000*abs(vh2 - vh1)
+meas tran vmax max v(VOUT) from=1.5u to=5.5u
+meas tran vmin min v(VOUT) from=1.5u to=5.5u
+let ripple_pp = vmax - vmin
+
+* efficiency against everything the IP draws
+meas tran isup avg i(VSUP) from=1.5u to=5.5u
+meas tran vsup avg v(VDD) from=1.5u to=5.5u
+let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
+
+* largest junction forward bias in both stages
+let fwd = -10
+foreach st xtop.xs1 xtop.xs2
+  foreach node fa fb
+    let dv = v({$st}.pw) - v({$st}.{$node})
+    meas tran peak max dv from=0.3u to=5.5u
+    if peak > fwd
+      let fwd = peak
+    end
+    let dv = v({$st}.{$node}) - v({$st}.nw)
+    meas tran peak max dv from=0.3u to=5.5u
+    if peak > fwd
+      let fwd = peak
+    end
+  end
+  let dv = v({$st}.pw) - v({$st}.nw)
+  meas tran peak max dv from=0.3u to=5.5u
+  if peak > fwd
+    let fwd = peak
+  end
+end
+let dv = v(xtop.xs1.pw) - v(VDD)
+meas tran peak max dv from=0.3u to=5.5u
+if peak > fwd
+  let fwd = peak
+end
+let dv = v(xtop.xs2.pw) - v(xtop.vmid)
+meas tran peak max dv from=0.3u to=5.5u
+if peak > fwd
+  let fwd = peak
+end
+let dv = v(xtop.vmid) - v(xtop.xs1.nw)
+meas tran peak max dv from=0.3u to=5.5u
+if peak > fwd
+  let fwd = peak
+end
+let dv = v(VOUT) - v(xtop.xs2.nw)
+meas tran peak max dv from=0.3u to=5.5u
+if peak > fwd
+  let fwd = peak
+end
+let fwd_max_v = fwd
+
+print vout_mean
+print ripple_pp
+print efficiency_pct
+print drift_mv
+print fwd_max_v
+.endc
+.end

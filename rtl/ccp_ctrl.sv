@@ -1,0 +1,57 @@
+// =============================================================================
+// ccp_ctrl.sv  Charge pump enable, skip latch and tap select
+// =============================================================================
+
+module ccp_ctrl (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       cmp,
+  input  logic [2:0] trim,
+  output logic       pump_en,
+  output logic [7:0] sel
+);
+
+  logic en_meta;
+  logic en_sync;
+
+  // ---------------------------------------------------------------------------
+  // Enable synchroniser
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Skip latch
+  // ---------------------------------------------------------------------------
+
+  // Transparent while clk is high. The gating switch downstream passes the
+  // inverted clock, so pump_en only has to be steady by the falling edge and
+  // may follow cmp while it resolves early in the high phase.
+  always_latch begin
+    if (!en_sync)
+      pump_en <= 1'b0;
+    else if (clk)
+      pump_en <= cmp & en_sync;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Tap select
+  // ---------------------------------------------------------------------------
+
+  // No reset here. An all-open tap mux would leave the comparator input at a
+  // stale tap voltage while the output decays with en low, so the selected tap
+  // stays connected. The register is loaded by the clock alone, which is why
+  // en must be held low for two clocks after power-up.
+  always_ff @(posedge clk) begin
+    sel <= 8'b1 << trim;
+  end
+
+endmodule
