@@ -84,14 +84,14 @@ meas tran idd AVG i(VDDC) FROM=205n TO=805n > /dev/null
 
 * figures
 compose delays  values $&td2 $&td3 $&td4 $&td5 $&td6 $&td7
-compose highs   values $&level2 $&level4 $&level6
-compose lows    values $&level3 $&level5 $&level7
+compose pos_levels values $&level2 $&level4 $&level6
+compose neg_levels values $&level3 $&level5 $&level7
 compose tops    values $&tap_max2 $&tap_max3
 compose dips    values $&tap_min2 $&tap_min3
 let t_decide_ns = vecmax(delays) * 1e9
-let cmp_pos_v   = vecmax(highs)
-let cmp_neg_v   = vecmin(lows)
-let passes      = mean(highs lt 0.1 * vdd_v) * 3 + mean(lows gt 0.9 * vdd_v) * 3
+let cmp_pos_v   = vecmax(pos_levels)
+let cmp_neg_v   = vecmin(neg_levels)
+let passes      = mean(pos_levels lt 0.1 * vdd_v) * 3 + mean(neg_levels gt 0.9 * vdd_v) * 3
 let kickback_mv = vecmax(tops - dips) * 1e3
 let iq_ua       = -idd * 1e6
 let offset_mv   = (tap_trip - vref_trip) * 1e3

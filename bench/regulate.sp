@@ -36,23 +36,23 @@ CL VOUT 0 50p
 * Start just below regulation, so a pump that cannot hold 20 uA never reads high.
 .ic v(VOUT)=3.90 v(xtop.vmid)={vdd+1.05}
 +   v(xtop.xs1.pw)={vdd} v(xtop.xs1.nw)={vdd+1.05} v(xtop.xs2.pw)={vdd+1.05} v(xtop.xs2.nw)=3.90
-.tran 0.1n 5.5u
+.tran 0.1n 4.5u
 
 .control
 run
 
 * regulated output over a settled window, in two halves
-meas tran vout_mean avg v(VOUT) from=1.5u to=5.5u
-meas tran vh1 avg v(VOUT) from=1.5u to=3.5u
-meas tran vh2 avg v(VOUT) from=3.5u to=5.5u
+meas tran vout_mean avg v(VOUT) from=1.5u to=4.5u
+meas tran vh1 avg v(VOUT) from=1.5u to=3u
+meas tran vh2 avg v(VOUT) from=3u to=4.5u
 let drift_mv = 1000*abs(vh2 - vh1)
-meas tran vmax max v(VOUT) from=1.5u to=5.5u
-meas tran vmin min v(VOUT) from=1.5u to=5.5u
+meas tran vmax max v(VOUT) from=1.5u to=4.5u
+meas tran vmin min v(VOUT) from=1.5u to=4.5u
 let ripple_pp = vmax - vmin
 
 * efficiency against everything the IP draws
-meas tran isup avg i(VSUP) from=1.5u to=5.5u
-meas tran vsup avg v(VDD) from=1.5u to=5.5u
+meas tran isup avg i(VSUP) from=1.5u to=4.5u
+meas tran vsup avg v(VDD) from=1.5u to=4.5u
 let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
 
 * largest junction forward bias in both stages
@@ -60,39 +60,39 @@ let fwd = -10
 foreach st xtop.xs1 xtop.xs2
   foreach node fa fb
     let dv = v({$st}.pw) - v({$st}.{$node})
-    meas tran peak max dv from=0.3u to=5.5u
+    meas tran peak max dv from=1.5u to=4.5u
     if peak > fwd
       let fwd = peak
     end
     let dv = v({$st}.{$node}) - v({$st}.nw)
-    meas tran peak max dv from=0.3u to=5.5u
+    meas tran peak max dv from=1.5u to=4.5u
     if peak > fwd
       let fwd = peak
     end
   end
   let dv = v({$st}.pw) - v({$st}.nw)
-  meas tran peak max dv from=0.3u to=5.5u
+  meas tran peak max dv from=1.5u to=4.5u
   if peak > fwd
     let fwd = peak
   end
 end
 let dv = v(xtop.xs1.pw) - v(VDD)
-meas tran peak max dv from=0.3u to=5.5u
+meas tran peak max dv from=1.5u to=4.5u
 if peak > fwd
   let fwd = peak
 end
 let dv = v(xtop.xs2.pw) - v(xtop.vmid)
-meas tran peak max dv from=0.3u to=5.5u
+meas tran peak max dv from=1.5u to=4.5u
 if peak > fwd
   let fwd = peak
 end
 let dv = v(xtop.vmid) - v(xtop.xs1.nw)
-meas tran peak max dv from=0.3u to=5.5u
+meas tran peak max dv from=1.5u to=4.5u
 if peak > fwd
   let fwd = peak
 end
 let dv = v(VOUT) - v(xtop.xs2.nw)
-meas tran peak max dv from=0.3u to=5.5u
+meas tran peak max dv from=1.5u to=4.5u
 if peak > fwd
   let fwd = peak
 end

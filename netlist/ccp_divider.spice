@@ -2,8 +2,9 @@
 * ccp_divider.spice  Output divider string and trim tap selector
 * ==============================================================================
 
-* Every resistor is the same res_high_po unit (w 1 um, l 2.5 um, about
-* 1.19 kohm with its head), so tap ratios hold over process and temperature.
+* Every resistor is the same res_high_po unit (w 1 um, l 2.5 um, 1.19 kohm
+* with its head at tt), so tap ratios hold over process and temperature. The
+* string is 1.12 Mohm and draws 3.6 uA at 4.0 V.
 * Tap k sits n(k) units above VSS in a string of 938 units, and VOUT
 * crosses its threshold when TAP = 1.2 V, at 1.2 * 938 / n(k).
 *
@@ -27,6 +28,7 @@
 * Unit groups
 * ------------------------------------------------------------------------------
 
+* ten units in series
 .subckt string10 top bottom sub
 XR1  top n1     sub sky130_fd_pr__res_high_po w=1 l=2.5
 XR2  n1  n2     sub sky130_fd_pr__res_high_po w=1 l=2.5
@@ -40,6 +42,7 @@ XR9  n8  n9     sub sky130_fd_pr__res_high_po w=1 l=2.5
 XR10 n9  bottom sub sky130_fd_pr__res_high_po w=1 l=2.5
 .ends string10
 
+* a hundred units in series
 .subckt string100 top bottom sub
 X1  top n1     sub string10
 X2  n1  n2     sub string10
@@ -58,96 +61,96 @@ X10 n9  bottom sub string10
 * ------------------------------------------------------------------------------
 
 * upper string, 630 units
-XU1    VOUT       U_1        VSS string100
-XU2    U_1        U_2        VSS string100
-XU3    U_2        U_3        VSS string100
-XU4    U_3        U_4        VSS string100
-XU5    U_4        U_5        VSS string100
-XU6    U_5        U_6        VSS string100
-XU7    U_6        U_7        VSS string10
-XU8    U_7        U_8        VSS string10
-XU9    U_8        tap0       VSS string10
+XU1    VOUT       upper_1    VSS string100
+XU2    upper_1    upper_2    VSS string100
+XU3    upper_2    upper_3    VSS string100
+XU4    upper_3    upper_4    VSS string100
+XU5    upper_4    upper_5    VSS string100
+XU6    upper_5    upper_6    VSS string100
+XU7    upper_6    upper_7    VSS string10
+XU8    upper_7    upper_8    VSS string10
+XU9    upper_8    tap0       VSS string10
 
 * tap0 to tap1, 9 units
-XRT01   tap0       T0_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT02   T0_1       T0_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT03   T0_2       T0_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT04   T0_3       T0_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT05   T0_4       T0_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT06   T0_5       T0_6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT07   T0_6       T0_7       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT08   T0_7       T0_8       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT09   T0_8       tap1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT01   tap0       tap0_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT02   tap0_1     tap0_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT03   tap0_2     tap0_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT04   tap0_3     tap0_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT05   tap0_4     tap0_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT06   tap0_5     tap0_6     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT07   tap0_6     tap0_7     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT08   tap0_7     tap0_8     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT09   tap0_8     tap1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * tap1 to tap2, 8 units
-XRT11   tap1       T1_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT12   T1_1       T1_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT13   T1_2       T1_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT14   T1_3       T1_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT15   T1_4       T1_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT16   T1_5       T1_6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT17   T1_6       T1_7       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT18   T1_7       tap2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT11   tap1       tap1_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT12   tap1_1     tap1_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT13   tap1_2     tap1_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT14   tap1_3     tap1_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT15   tap1_4     tap1_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT16   tap1_5     tap1_6     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT17   tap1_6     tap1_7     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT18   tap1_7     tap2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * tap2 to tap3, 8 units
-XRT21   tap2       T2_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT22   T2_1       T2_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT23   T2_2       T2_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT24   T2_3       T2_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT25   T2_4       T2_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT26   T2_5       T2_6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT27   T2_6       T2_7       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT28   T2_7       tap3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT21   tap2       tap2_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT22   tap2_1     tap2_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT23   tap2_2     tap2_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT24   tap2_3     tap2_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT25   tap2_4     tap2_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT26   tap2_5     tap2_6     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT27   tap2_6     tap2_7     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT28   tap2_7     tap3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * tap3 to tap4, 7 units
-XRT31   tap3       T3_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT32   T3_1       T3_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT33   T3_2       T3_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT34   T3_3       T3_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT35   T3_4       T3_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT36   T3_5       T3_6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT37   T3_6       tap4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT31   tap3       tap3_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT32   tap3_1     tap3_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT33   tap3_2     tap3_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT34   tap3_3     tap3_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT35   tap3_4     tap3_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT36   tap3_5     tap3_6     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT37   tap3_6     tap4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * tap4 to tap5, 7 units
-XRT41   tap4       T4_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT42   T4_1       T4_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT43   T4_2       T4_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT44   T4_3       T4_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT45   T4_4       T4_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT46   T4_5       T4_6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT47   T4_6       tap5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT41   tap4       tap4_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT42   tap4_1     tap4_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT43   tap4_2     tap4_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT44   tap4_3     tap4_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT45   tap4_4     tap4_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT46   tap4_5     tap4_6     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT47   tap4_6     tap5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * tap5 to tap6, 7 units
-XRT51   tap5       T5_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT52   T5_1       T5_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT53   T5_2       T5_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT54   T5_3       T5_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT55   T5_4       T5_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT56   T5_5       T5_6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT57   T5_6       tap6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT51   tap5       tap5_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT52   tap5_1     tap5_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT53   tap5_2     tap5_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT54   tap5_3     tap5_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT55   tap5_4     tap5_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT56   tap5_5     tap5_6     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT57   tap5_6     tap6       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * tap6 to tap7, 6 units
-XRT61   tap6       T6_1       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT62   T6_1       T6_2       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT63   T6_2       T6_3       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT64   T6_3       T6_4       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT65   T6_4       T6_5       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRT66   T6_5       tap7       VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT61   tap6       tap6_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT62   tap6_1     tap6_2     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT63   tap6_2     tap6_3     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT64   tap6_3     tap6_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT65   tap6_4     tap6_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRT66   tap6_5     tap7       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * lower string, 256 units
-XL1    tap7       L_1        VSS string100
-XL2    L_1        L_2        VSS string100
-XL3    L_2        L_3        VSS string10
-XL4    L_3        L_4        VSS string10
-XL5    L_4        L_5        VSS string10
-XL6    L_5        L_6        VSS string10
-XL7    L_6        L_7        VSS string10
-XRL8   L_7        L_8        VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL9   L_8        L_9        VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL10  L_9        L_10       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL11  L_10       L_11       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL12  L_11       L_12       VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL13  L_12       VSS        VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XL1    tap7       lower_1    VSS string100
+XL2    lower_1    lower_2    VSS string100
+XL3    lower_2    lower_3    VSS string10
+XL4    lower_3    lower_4    VSS string10
+XL5    lower_4    lower_5    VSS string10
+XL6    lower_5    lower_6    VSS string10
+XL7    lower_6    lower_7    VSS string10
+XRL8   lower_7    lower_8    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL9   lower_8    lower_9    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL10  lower_9    lower_10   VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL11  lower_10   lower_11   VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL12  lower_11   lower_12   VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL13  lower_12   VSS        VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -157,6 +160,7 @@ XRL13  L_12       VSS        VSS sky130_fd_pr__res_high_po w=1 l=2.5
 * capacitors make a divider across tap3 that matches the string, so a VOUT step
 * reaches every tap within a few nanoseconds. The lower one is smaller than
 * the resistor ratio asks, because the string's own capacitance also loads tap3.
+* Their values are 0.51 pF and 0.81 pF.
 XCT tap3 VOUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=20   l=20
 
@@ -165,42 +169,52 @@ XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=20   l=20
 * ------------------------------------------------------------------------------
 
 * At ss_cold the NMOS has almost no overdrive at a 1.2 V tap, so the PMOS
-* carries the tap there. The NMOS serves low taps during start-up.
+* carries the tap there (about 12 kohm, small against the 240 kohm string).
+* The NMOS serves low taps during start-up. Minimum inverters make SEL_n.
+
+* code 0
 XMI0P sel0_n SEL0   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI0N sel0_n SEL0   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS0P tap0   sel0_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS0N tap0   SEL0   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 1
 XMI1P sel1_n SEL1   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI1N sel1_n SEL1   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS1P tap1   sel1_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS1N tap1   SEL1   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 2
 XMI2P sel2_n SEL2   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI2N sel2_n SEL2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS2P tap2   sel2_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS2N tap2   SEL2   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 3
 XMI3P sel3_n SEL3   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI3N sel3_n SEL3   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS3P tap3   sel3_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS3N tap3   SEL3   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 4
 XMI4P sel4_n SEL4   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI4N sel4_n SEL4   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS4P tap4   sel4_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS4N tap4   SEL4   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 5
 XMI5P sel5_n SEL5   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI5N sel5_n SEL5   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS5P tap5   sel5_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS5N tap5   SEL5   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 6
 XMI6P sel6_n SEL6   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI6N sel6_n SEL6   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS6P tap6   sel6_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMS6N tap6   SEL6   TAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* code 7
 XMI7P sel7_n SEL7   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMI7N sel7_n SEL7   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMS7P tap7   sel7_n TAP VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58

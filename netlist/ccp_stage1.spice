@@ -23,11 +23,14 @@ XCB4 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* W from the time-response sizing: 2 k C (VSP - V2) / (T ISR) with the fitted k
-XMNA FA FB INA  pw sky130_fd_pr__nfet_g5v0d10v5 w=6  l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMNB FB FA INB  pw sky130_fd_pr__nfet_g5v0d10v5 w=6  l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMPA FA FB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XMPB FB FA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* W = 2 k C (VSP - V2) / (T ISR), k = 3.54 fitted by make sizing at tt,
+* C = 6.5 pF, T = 100 ns, ISR per um at VGS = VDD and VSB = 0 (isolated wells)
+* NMOS: VSP - V2 = 0.84 V, ISR = 91.6 A/m, W = 4.2 um
+XMNA FA FB INA  pw sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 as=1.22 ad=1.22 ps=8.98 pd=8.98
+XMNB FB FA INB  pw sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 as=1.22 ad=1.22 ps=8.98 pd=8.98
+* PMOS: V1 - VSP = 0.96 V, ISR = 29.7 A/m, W = 15.0 um
+XMPA FA FB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMPB FB FA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
 * ------------------------------------------------------------------------------
 * Dynamic well bias

@@ -1,0 +1,54 @@
+* ccp idle bench: whole circuit in regulation with no load
+* ==============================================================================
+* idle.sp  No-load supply current
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+* the IP draws from VDD alone, the bench buffers from VDRV
+VSUP VSUP 0 {vdd}
+RSUP VSUP VDD 1
+VDRV VDRV 0 {vdd}
+
+VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+VEN  ENS  0 pulse(0 {vdd} 260n 1n 1n 1 2)
+VT0  T0S  0 {vdd}
+VT1  T1S  0 {vdd}
+VT2  T2S  0 0
+XBC  CLKS 0 0 VDRV VDRV CLK  sky130_fd_sc_hd__buf_2
+XBE  ENS  0 0 VDRV VDRV EN   sky130_fd_sc_hd__buf_2
+XB0  T0S  0 0 VDRV VDRV TR0  sky130_fd_sc_hd__buf_2
+XB1  T1S  0 0 VDRV VDRV TR1  sky130_fd_sc_hd__buf_2
+XB2  T2S  0 0 VDRV VDRV TR2  sky130_fd_sc_hd__buf_2
+VREFS REFS 0 1.2
+RREF  REFS VREF 10k
+
+* ------------------------------------------------------------------------------
+* Device and load
+* ------------------------------------------------------------------------------
+.include build/ccp_ctrl.spice
+.include netlist/ccp_top.spice
+XTOP VDD 0 CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+CL VOUT 0 50p
+
+.ic v(VOUT)=4.0 v(xtop.vmid)={vdd+1.05}
++   v(xtop.xs1.pw)={vdd} v(xtop.xs1.nw)={vdd+1.05} v(xtop.xs2.pw)={vdd+1.05} v(xtop.xs2.nw)=4.0
+.tran 0.1n 8u
+
+.control
+run
+
+* supply current over several bursts
+meas tran isup avg i(VSUP) from=2u to=8u
+let iq_ua = -1e6*isup
+meas tran vout_idle avg v(VOUT) from=2u to=8u
+meas tran vmax max v(VOUT) from=2u to=8u
+meas tran vmin min v(VOUT) from=2u to=8u
+let ripple_idle = vmax - vmin
+
+print iq_ua
+print vout_idle
+print ripple_idle
+.endc
+.end

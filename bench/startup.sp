@@ -1,0 +1,102 @@
+* ccp startup bench: whole circuit from VOUT = 0 at 20 uA
+* ==============================================================================
+* startup.sp  Time from enable to 90% of the final output
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+* the IP draws from VDD alone, the bench buffers from VDRV
+VSUP VSUP 0 {vdd}
+RSUP VSUP VDD 1
+VDRV VDRV 0 {vdd}
+
+VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+VEN  ENS  0 pulse(0 {vdd} 260n 1n 1n 1 2)
+VT0  T0S  0 {vdd}
+VT1  T1S  0 {vdd}
+VT2  T2S  0 0
+XBC  CLKS 0 0 VDRV VDRV CLK  sky130_fd_sc_hd__buf_2
+XBE  ENS  0 0 VDRV VDRV EN   sky130_fd_sc_hd__buf_2
+XB0  T0S  0 0 VDRV VDRV TR0  sky130_fd_sc_hd__buf_2
+XB1  T1S  0 0 VDRV VDRV TR1  sky130_fd_sc_hd__buf_2
+XB2  T2S  0 0 VDRV VDRV TR2  sky130_fd_sc_hd__buf_2
+VREFS REFS 0 1.2
+RREF  REFS VREF 10k
+
+* ------------------------------------------------------------------------------
+* Device and load
+* ------------------------------------------------------------------------------
+.include build/ccp_ctrl.spice
+.include netlist/ccp_top.spice
+XTOP VDD 0 CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+* the sink starts with enable, so the empty output is not pulled below ground
+IL VOUT 0 pulse(0 20u 260n 1n 1n 1 2)
+CL VOUT 0 50p
+
+.ic v(VOUT)=0
+.tran 0.1n 10.5u
+
+.control
+run
+
+* final value over the last 1.5 us, in two halves
+meas tran vfinal avg v(VOUT) from=9u to=10.5u
+meas tran vh1 avg v(VOUT) from=9u to=9.75u
+meas tran vh2 avg v(VOUT) from=9.75u to=10.5u
+let drift_mv = 1000*abs(vh2 - vh1)
+
+meas tran ten when v(EN)={vdd/2} rise=1
+let v90 = 0.9*vfinal
+meas tran t90 when v(VOUT)=v90 rise=1
+let t90_us = 1e6*(t90 - ten)
+
+* largest junction forward bias in both stages
+let fwd = -10
+foreach st xtop.xs1 xtop.xs2
+  foreach node fa fb
+    let dv = v({$st}.pw) - v({$st}.{$node})
+    meas tran peak max dv from=0.2u to=10.5u
+    if peak > fwd
+      let fwd = peak
+    end
+    let dv = v({$st}.{$node}) - v({$st}.nw)
+    meas tran peak max dv from=0.2u to=10.5u
+    if peak > fwd
+      let fwd = peak
+    end
+  end
+  let dv = v({$st}.pw) - v({$st}.nw)
+  meas tran peak max dv from=0.2u to=10.5u
+  if peak > fwd
+    let fwd = peak
+  end
+end
+let dv = v(xtop.xs1.pw) - v(VDD)
+meas tran peak max dv from=0.2u to=10.5u
+if peak > fwd
+  let fwd = peak
+end
+let dv = v(xtop.xs2.pw) - v(xtop.vmid)
+meas tran peak max dv from=0.2u to=10.5u
+if peak > fwd
+  let fwd = peak
+end
+let dv = v(xtop.vmid) - v(xtop.xs1.nw)
+meas tran peak max dv from=0.2u to=10.5u
+if peak > fwd
+  let fwd = peak
+end
+let dv = v(VOUT) - v(xtop.xs2.nw)
+meas tran peak max dv from=0.2u to=10.5u
+if peak > fwd
+  let fwd = peak
+end
+let fwd_max_v = fwd
+
+print vfinal
+print t90_us
+print drift_mv
+print fwd_max_v
+.endc
+.end

@@ -1,0 +1,64 @@
+# ==============================================================================
+# widen_test.tcl  Tests of the widen netlist doubling
+# ==============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts widen.tcl]
+set cases [file join $root tests cases]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] widen_test.[pid]]
+file mkdir $work
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+
+proc double {input} {
+    global script work
+    set output [file join $work [file rootname [file tail $input]].out]
+    exec tclsh $script double $input $output
+    set channel [open $output r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc size {text device key} {
+    regexp -line -nocase "^$device .*\\m$key=(\\S+)" $text -> value
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Known widths come out doubled
+# ------------------------------------------------------------------------------
+
+set text [double [file join $cases widen_known.spice]]
+check "nmos width"     {[size $text XMNA w] == 12.0}
+check "nmos area"      {[size $text XMNA as] == 3.48 && [size $text XMNA ad] == 3.48}
+check "nmos perimeter" {[size $text XMNA ps] == 24.58 && [size $text XMNA pd] == 24.58}
+check "nmos length"    {[size $text XMNA l] == 0.5}
+check "continued pmos" {[size $text XMPA w] == 24.0 && [size $text XMPA as] == 6.96}
+check "upper case"     {[size $text XMNB w] == 5.0 && [size $text XMNB ad] == 1.45}
+check "capacitor kept" {[size $text XCA1 w] == 28.4}
+check "driver kept"    {[size $text XMN3 w] == 34}
+
+# ------------------------------------------------------------------------------
+# Garbled netlists fail
+# ------------------------------------------------------------------------------
+
+foreach input {widen_unclosed widen_nowidth widen_nomos missing} {
+    set status [catch {double [file join $cases $input.spice]}]
+    check "$input fails" {$status != 0}
+}
+
+file delete -force $work
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
