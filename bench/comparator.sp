@@ -1,4 +1,4 @@
-* comparator bench: decision time, levels, supply current and kickback
+* ccp_comparator testbench
 * ==============================================================================
 * comparator.sp  Skip comparator decisions at 2 mV overdrive
 * ==============================================================================
@@ -47,11 +47,12 @@ CLD   cmp_load 0 5f
 .control
 run
 
-* half supply for thresholds
+* half supply
 meas tran vdd_v AVG v(vdd) FROM=700n TO=800n > /dev/null
 let half = vdd_v / 2
 
-* decision delays, cycles 2 to 7, each window must hold its own CMP edge
+* decision delays, cycles 2 to 7
+* Each window must hold its own CMP edge, so a missed decision fails the run.
 meas tran td2 TRIG v(clk) VAL=$&half RISE=3 TARG v(cmp) VAL=$&half FALL=1 TD=205n > /dev/null
 meas tran td3 TRIG v(clk) VAL=$&half RISE=4 TARG v(cmp) VAL=$&half RISE=1 TD=305n > /dev/null
 meas tran td4 TRIG v(clk) VAL=$&half RISE=5 TARG v(cmp) VAL=$&half FALL=1 TD=405n > /dev/null
@@ -67,27 +68,27 @@ meas tran level5 FIND v(cmp) AT=605n > /dev/null
 meas tran level6 FIND v(cmp) AT=705n > /dev/null
 meas tran level7 FIND v(cmp) AT=805n > /dev/null
 
-* kickback, peak to peak of the settled tap around two rising edges
+* kickback, peak to peak around two rising edges
 meas tran tap_max2 MAX v(tap) FROM=208n TO=222n > /dev/null
 meas tran tap_min2 MIN v(tap) FROM=208n TO=222n > /dev/null
 meas tran tap_max3 MAX v(tap) FROM=308n TO=322n > /dev/null
 meas tran tap_min3 MIN v(tap) FROM=308n TO=322n > /dev/null
 
-* trip point on a 1 mV per cycle ramp gives the input offset
+* input offset from the trip point on the ramp
 meas tran t_trip WHEN v(cmp)=$&half FALL=1 TD=730n > /dev/null
 meas tran t_sample WHEN v(clk)=$&half RISE=LAST FROM=730n TO=$&t_trip > /dev/null
 meas tran tap_trip FIND v(tap) AT=$&t_sample > /dev/null
 meas tran vref_trip FIND v(vref) AT=$&t_sample > /dev/null
 
-* comparator supply current over six whole cycles
+* supply current over six cycles
 meas tran idd AVG i(VDDC) FROM=205n TO=805n > /dev/null
 
 * figures
-compose delays  values $&td2 $&td3 $&td4 $&td5 $&td6 $&td7
+compose delays     values $&td2 $&td3 $&td4 $&td5 $&td6 $&td7
 compose pos_levels values $&level2 $&level4 $&level6
 compose neg_levels values $&level3 $&level5 $&level7
-compose tops    values $&tap_max2 $&tap_max3
-compose dips    values $&tap_min2 $&tap_min3
+compose tops       values $&tap_max2 $&tap_max3
+compose dips       values $&tap_min2 $&tap_min3
 let t_decide_ns = vecmax(delays) * 1e9
 let cmp_pos_v   = vecmax(pos_levels)
 let cmp_neg_v   = vecmin(neg_levels)

@@ -1,4 +1,4 @@
-* divider bench: tap thresholds, step response and string current
+* ccp_divider testbench
 * ==============================================================================
 * divider.sp  Divider taps and step response, every code
 * ==============================================================================

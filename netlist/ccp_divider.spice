@@ -59,6 +59,7 @@ X10 n9  bottom sub string10
 * ------------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------------
+* Typed out by scripts/gen_divider_string.tcl, down to the last lower unit
 
 * upper string, 630 units
 XU1    VOUT       upper_1    VSS string100
@@ -169,8 +170,9 @@ XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=20   l=20
 * ------------------------------------------------------------------------------
 
 * At ss_cold the NMOS has almost no overdrive at a 1.2 V tap, so the PMOS
-* carries the tap there (about 12 kohm, small against the 240 kohm string).
-* The NMOS serves low taps during start-up. Minimum inverters make SEL_n.
+* carries the tap there, with about 15 kohm against the 240 kohm string. The
+* NMOS serves low taps during start-up. Minimum inverters make each select
+* complement.
 
 * code 0
 XMI0P sel0_n SEL0   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42

@@ -1,0 +1,156 @@
+=====================================
+ccp design review
+=====================================
+
+The plan was reviewed by working concrete cases through it (headroom, range,
+start-up and timing at the worst corner, with real loads). Nothing was
+simulated in the review itself. The table keeps each finding, its severity,
+what the design does about it, and the run that covers it. Figures named
+here come from the schematic runs of the sign-off configuration.
+
+1. Findings on the plan
+=======================
+
+The findings below were worked on the first plan and fixed in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Each skip-mode packet lifts a flying node 0.7 V (tt) to 1.3 V (ff_hot)
+       past its well, and the first edges after a long disable drive nodes
+       below their wells. The junctions forward-bias and inject into the
+       substrate.
+     - serious
+     - Dynamic well bias in both stages: n-well and deep n-well follow the
+       higher flying node, p-well the lower, through cross-coupled bulk
+       switches. Still 0.6 to 0.7 V at tt in regulation, so open.
+     - rows junction_regulate, junction_startup, junction_pump
+   * - R2
+     - With its body at VSS, the stage 1 NMOS has a threshold near its gate
+       drive at ss_cold, and the open-loop output falls under 3.88 V.
+     - serious
+     - Stage 1 NMOS also sits in an isolated p-well over deep n-well.
+     - pump bench vout_open at ss_cold; row regulation
+   * - R3
+     - Taking the reverse current at VSB = V2 makes equation (31) give
+       switches ten to a hundred times too wide.
+     - serious
+     - The reverse current is taken per um at VSB = 0, the bias of the
+       isolated wells.
+     - make sizing; row widening
+   * - R4
+     - Overlaps of 0.5 to 1 ns with slow edges put 12 to 30 % reverse charge
+       through the NMOS pairs, and a gap puts it through the PMOS pairs.
+     - serious
+     - Four matched plate drivers, 0.5 to 1 ns edges, crossings within 0.2 ns
+       with the overlap on the high side.
+     - rows reverse_charge, plate_crossing, plate_edge_fast, plate_edge_slow
+   * - R5
+     - A decision at a rising edge reaches VOUT only after the next sample,
+       so every burst is four packets and ripple at ff_hot reaches 176 to
+       240 mV.
+     - serious
+     - PUMP_EN latch transparent while CLK is high and a gating switch on the
+       inverted clock, so a decision drives the falling edge 50 ns later. Tap
+       time constant 30 ns at most through a compensated divider.
+     - rows ripple, tap_time_constant
+   * - R6
+     - The headroom budget ignored low MIM capacitance, the divider current
+       and top-plate parasitics, leaving nothing for switch loss at ss_cold.
+     - serious
+     - 6.5 pF a branch; budget redone at low capacitance.
+     - pump bench vout_open at ss_cold
+   * - R7
+     - The loop mean sits above its threshold, most at code 0, so code 0
+       misses 3.70 V at tt.
+     - serious
+     - Taps placed for the mean output with 15 mV margin at both ends.
+     - rows trim_low, trim_high
+   * - R8
+     - Eight codes in one deck and all whole-circuit runs approach the CI
+       time limit on two cores.
+     - serious
+     - Whole-circuit decks start near regulation and measure fixed windows,
+       trim steps its code in one transient.
+     - CI time printed by the CI script
+   * - R9
+     - CMP polarity was stated both ways, and logic built on the wrong one
+       never starts or pumps open loop.
+     - minor
+     - One statement: CMP is high while TAP is below VREF.
+     - startup bench; planted fault comparator_inputs_swapped
+   * - R10
+     - Power-up with EN already high leaves the controller unreset.
+     - minor
+     - EN must be low for two clocks after VDD is valid. The tap register is
+       loaded by the clock in that time.
+     - Icarus test of ccp_ctrl
+   * - R11
+     - Codes 6 and 7 may not regulate at ss_cold with low MIM capacitance.
+     - minor
+     - The datasheet gives the usable codes per corner from the model.
+     - not built (model)
+   * - R12
+     - The sizing paper's condition (1) fails at ss_cold, so its k does not
+       apply there.
+     - minor
+     - k is fitted at tt by simulation; ss_cold is judged by the widening and
+       reverse-charge rows.
+     - make sizing; row widening
+   * - R13
+     - Open-loop benches at ff_hot push VOUT toward 5.5 to 5.9 V.
+     - minor
+     - The pump bench prints the largest terminal voltage of every stage MOS.
+     - row device_voltage
+
+2. Cases from the second review
+===============================
+
+These cases were found later by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - With the tap mux cleared while disabled, TAP floats at its old value
+       while VOUT decays, and a re-enable compares a stale tap.
+     - serious
+     - The tap register is loaded by every clock and never cleared, so the
+       selected tap stays connected while EN is low.
+     - Icarus test of ccp_ctrl (tap kept while EN is low); the transistor
+       re-enable case is not built yet
+   * - S2
+     - During the high-phase overlap both bulk NMOS conduct and lift the
+       p-well above the stage input, forward-biasing the NMOS source
+       junction, which a drain-only check misses.
+     - serious
+     - The junction rows include source, drain and well-to-well junctions of
+       both stages.
+     - rows junction_regulate, junction_startup, junction_pump
+   * - S3
+     - A pump that cannot hold 20 uA at ss_cold still averages above 3.88 V
+       over a window that starts at 4.00 V.
+     - serious
+     - The regulate bench starts at 3.90 V, measures after 1.5 us, and
+       reports the difference of the two half-window means.
+     - rows regulation, regulate_settled
+   * - S4
+     - The non-overlap generator and gating switch are never drawn, though
+       they set the dead time and so the plate crossings.
+     - serious
+     - ccp_clkgen is to be drawn with a symmetric latch and matched P1 and P2
+       routes, with its own layout row.
+     - not built (layout)

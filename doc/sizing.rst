@@ -1,0 +1,48 @@
+=====================================
+ccp switch sizing
+=====================================
+
+1. Method
+=========
+
+Each stage switch is sized by the time-response method of the switch-sizing
+paper (Marek, Hospodka and Subrt, "Guidelines on the Switch Transistors
+Sizing Using the Symbolic Description for the Cross-Coupled Charge Pump",
+Radioengineering, 2017, section 4, equation (31)):
+
+    W = 2 k C (VSP - V2) / (T ISR)
+
+C is the 6.5 pF flying capacitor, T the 100 ns clock period, V2 the rail the
+switch reaches when it conducts forward, and VSP the switching point of the
+stage inverter between V2 = VDD and V1 = 2 VDD. ISR is the drain current per
+um at VGS = V1 - V2 = VDD and VSB = 0, because both wells are isolated and
+follow the flying nodes. For the PMOS, VSP - V2 becomes V1 - VSP.
+
+k is fitted from the stage time-response run of ``make sizing``
+(``bench/sizing.sp``). One stage is clocked at 10 MHz with 0.7 ns plate
+edges into an output rail 0.3 V under 2 VDD, at seven switch widths from
+0.35 to 2.8 times the chosen one, with the PMOS to NMOS ratio kept. The width
+that delivers the most current fixes k through equation (31), and the same k
+then gives the PMOS width.
+
+2. Recorded run
+===============
+
+The table gives the schematic run of ``make sizing`` at tt (1.8 V, 27 C).
+
+=======================  ===========
+Quantity                 Value
+=======================  ===========
+ISR, NMOS                91.6 A/m
+ISR, PMOS                29.7 A/m
+VSP                      2.636 V
+Width of most current    4.2 um NMOS, 15 um PMOS (37.2 uA)
+k (fitted)               3.54
+W from (31), NMOS        4.2 um
+W from (31), PMOS        15.0 um
+=======================  ===========
+
+The delivered current is flat near the optimum (31.9 uA at 0.35 times,
+37.2 uA at 1 time, 34.0 uA at 2.8 times), so the fit is coarse by the step
+of the sweep. Both stages use the same widths, because with isolated wells
+each stage's switches see the same VGS and VSB.
