@@ -46,10 +46,16 @@ meas tran vh1 avg v(VOUT) from=9u to=9.75u
 meas tran vh2 avg v(VOUT) from=9.75u to=10.5u
 let drift_mv = 1000*abs(vh2 - vh1)
 
+* A pump that has not reached regulation by the end has no final value, so
+* the whole run from enable is reported and the row fails.
 meas tran ten when v(EN)={vdd/2} rise=1
 let v90 = 0.9*vfinal
 meas tran t90 when v(VOUT)=v90 rise=1
 let t90_us = 1e6*(t90 - ten)
+if vfinal < 3.88
+  echo "startup: output $&vfinal V at the end of the run, not regulating"
+  let t90_us = 1e6*(10.5e-6 - ten)
+end
 
 * largest junction forward bias in both stages
 let fwd = -10
