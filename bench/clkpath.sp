@@ -37,15 +37,15 @@ X2A  p2 p2a vdd vss ccp_clkbuf
 * ------------------------------------------------------------------------------
 * Flying capacitors
 * ------------------------------------------------------------------------------
-* 57 um square MIM, 6.5 pF nominal, plus 0.12 pF estimated bottom plate to substrate
-XC1A vtop p1a sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-XC1B vtop p1b sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-XC2A vtop p2a sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-XC2B vtop p2b sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-CB1A p1a vss 0.12p
-CB1B p1b vss 0.12p
-CB2A p2a vss 0.12p
-CB2B p2b vss 0.12p
+* 69.7 um square MIM, 9.75 pF nominal, plus 0.18 pF estimated bottom plate to substrate
+XC1A vtop p1a sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+XC1B vtop p1b sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+XC2A vtop p2a sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+XC2B vtop p2b sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+CB1A p1a vss 0.18p
+CB1B p1b vss 0.18p
+CB2A p2a vss 0.18p
+CB2B p2b vss 0.18p
 
 .control
 tran 10p 900n

@@ -20,8 +20,8 @@ VDP DP 0 -0.9
 * ------------------------------------------------------------------------------
 * Stage inverter for the switching point
 * ------------------------------------------------------------------------------
-XNI SPO SPI LOW  LOW  sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 as=1.22 ad=1.22 ps=8.98 pd=8.98
-XPI SPO SPI HIGH HIGH sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XNI SPO SPI LOW  LOW  sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 as=1.83 ad=1.83 ps=13.18 pd=13.18
+XPI SPO SPI HIGH HIGH sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 as=6.53 ad=6.53 ps=45.58 pd=45.58
 VLOW  LOW  0 {vlow}
 VHIGH HIGH 0 {vhigh}
 * quasi-static sweep of the input across both rails
@@ -31,12 +31,12 @@ VSPI  SPI  0 pwl(0 {vdd} 1u {2*vdd})
 * Stage with scaled switches, plates driven with 0.7 ns edges
 * ------------------------------------------------------------------------------
 .subckt sizing_stage IN OUT CKA CKB wscale=1
-XCA FA CKA sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-XCB FB CKB sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-XMNA FA FB IN  IN  sky130_fd_pr__nfet_g5v0d10v5 w={4.2*wscale} l=0.5 as={1.22*wscale} ad={1.22*wscale} ps={8.4*wscale+0.58} pd={8.4*wscale+0.58}
-XMNB FB FA IN  IN  sky130_fd_pr__nfet_g5v0d10v5 w={4.2*wscale} l=0.5 as={1.22*wscale} ad={1.22*wscale} ps={8.4*wscale+0.58} pd={8.4*wscale+0.58}
-XMPA FA FB OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={15*wscale} l=0.5 as={4.35*wscale} ad={4.35*wscale} ps={30*wscale+0.58} pd={30*wscale+0.58}
-XMPB FB FA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={15*wscale} l=0.5 as={4.35*wscale} ad={4.35*wscale} ps={30*wscale+0.58} pd={30*wscale+0.58}
+XCA FA CKA sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+XCB FB CKB sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+XMNA FA FB IN  IN  sky130_fd_pr__nfet_g5v0d10v5 w={6.3*wscale} l=0.5 as={1.83*wscale} ad={1.83*wscale} ps={12.6*wscale+0.58} pd={12.6*wscale+0.58}
+XMNB FB FA IN  IN  sky130_fd_pr__nfet_g5v0d10v5 w={6.3*wscale} l=0.5 as={1.83*wscale} ad={1.83*wscale} ps={12.6*wscale+0.58} pd={12.6*wscale+0.58}
+XMPA FA FB OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={22.5*wscale} l=0.5 as={6.53*wscale} ad={6.53*wscale} ps={45*wscale+0.58} pd={45*wscale+0.58}
+XMPB FB FA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={22.5*wscale} l=0.5 as={6.53*wscale} ad={6.53*wscale} ps={45*wscale+0.58} pd={45*wscale+0.58}
 .ends sizing_stage
 
 VSIN  SIN  0 {vdd}
@@ -107,8 +107,8 @@ end
 * fitted k and the widths of equation (31)
 meas tran v2 avg v(SIN) from=0.9u to=1u
 let period = 100e-9
-let cfly = 6.5e-12
-let w_opt_um = 4.2*best_scale
+let cfly = 9.75e-12
+let w_opt_um = 6.3*best_scale
 let k_fit = w_opt_um*1e-6*period*isr_n_a_per_m/(2*cfly*(vsp_v - v2))
 let w31_n_um = 1e6*2*k_fit*cfly*(vsp_v - v2)/(period*isr_n_a_per_m)
 let w31_p_um = 1e6*2*k_fit*cfly*(2*v2 - vsp_v)/(period*isr_p_a_per_m)

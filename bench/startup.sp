@@ -45,6 +45,9 @@ meas tran vfinal avg v(VOUT) from=9u to=10.5u
 meas tran vh1 avg v(VOUT) from=9u to=9.75u
 meas tran vh2 avg v(VOUT) from=9.75u to=10.5u
 let drift_mv = 1000*abs(vh2 - vh1)
+meas tran pumping avg v(xtop.pump_en) from=9u to=10.5u
+meas tran vlogic avg v(VDD) from=9u to=10.5u
+let duty_pct = 100*pumping/vlogic
 
 * A pump that has not reached regulation by the end has no final value, so
 * the whole run from enable is reported and the row fails.
@@ -103,6 +106,7 @@ let fwd_max_v = fwd
 print vfinal
 print t90_us
 print drift_mv
+print duty_pct
 print fwd_max_v
 .endc
 .end

@@ -65,7 +65,8 @@ The findings below were worked on the first plan and fixed in it.
      - The headroom budget ignored low MIM capacitance, the divider current
        and top-plate parasitics, leaving nothing for switch loss at ss_cold.
      - serious
-     - 6.5 pF a branch; budget redone at low capacitance.
+     - 6.5 pF a branch in the plan, 9.75 pF in the design after the
+       start-up time at ss_cold failed; budget redone at low capacitance.
      - pump bench vout_open at ss_cold
    * - R7
      - The loop mean sits above its threshold, most at code 0, so code 0

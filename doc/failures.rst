@@ -37,3 +37,25 @@ were tried in the same bench at tt, with the peak taken from the first edges
 after enable: 4/8 um gave 0.87 V and 10/20 um gave 1.04 V, against 1.09 V
 for 2/4 um, so width alone does not close it. Open: the row stands in the
 pending list with its figure.
+
+4. Start-up too slow at ss_cold
+-------------------------------
+
+From an empty output at ss_cold the output rose at about 0.3 V/us and was
+still at 2.82 V 10 us after enable (start-up row). The startup bench first
+read this as a met 8.5 us, because it took 90% of whatever the output reached
+at the end of the run. The bench now reports the whole run when the output
+has not reached regulation, and the row fails.
+
+Cause: each PMOS switch is gated by the other flying node, whose low level is
+the stage input, so it stops conducting a flying node |VTP| above the stage
+input. At ss_cold (VDD 1.62 V, |VTP| about 1.1 V) each packet then carries
+only about C (VDD - |VTP|), so the pump delivers a near-constant current
+whenever its output is below the input plus |VTP| of the stage, which at
+ss_cold holds all the way to regulation.
+
+Attempts, each the startup bench at ss_cold (output at the end of the run):
+stage 1 NMOS widened from 4.2 to 12 um (2.58 V), both stages' NMOS at 12 um
+(2.58 V), every switch doubled (2.84 V), and PMOS start-up bypasses from each
+stage input to its output of 2 and 4 um (2.89 V for both). None of them
+raises the charge a packet carries, which is what limits the rate.

@@ -12,7 +12,7 @@ Radioengineering, 2017, section 4, equation (31)):
 
     W = 2 k C (VSP - V2) / (T ISR)
 
-C is the 6.5 pF flying capacitor, T the 100 ns clock period, V2 the rail the
+C is the 9.75 pF flying capacitor, T the 100 ns clock period, V2 the rail the
 switch reaches when it conducts forward, and VSP the switching point of the
 stage inverter between V2 = VDD and V1 = 2 VDD. ISR is the drain current per
 um at VGS = V1 - V2 = VDD and VSB = 0, because both wells are isolated and
@@ -30,19 +30,25 @@ then gives the PMOS width.
 
 The table gives the schematic run of ``make sizing`` at tt (1.8 V, 27 C).
 
-=======================  ===========
+=======================  ===========================
 Quantity                 Value
-=======================  ===========
+=======================  ===========================
 ISR, NMOS                91.6 A/m
 ISR, PMOS                29.7 A/m
-VSP                      2.636 V
-Width of most current    4.2 um NMOS, 15 um PMOS (37.2 uA)
-k (fitted)               3.54
-W from (31), NMOS        4.2 um
-W from (31), PMOS        15.0 um
-=======================  ===========
+VSP                      2.633 V
+Width of most current    6.3 um NMOS, 22.5 um PMOS
+Current there            55.6 uA
+k (fitted)               3.55
+W from (31), NMOS        6.3 um
+W from (31), PMOS        22.6 um
+=======================  ===========================
 
-The delivered current is flat near the optimum (31.9 uA at 0.35 times,
-37.2 uA at 1 time, 34.0 uA at 2.8 times), so the fit is coarse by the step
-of the sweep. Both stages use the same widths, because with isolated wells
-each stage's switches see the same VGS and VSB.
+The delivered current is flat near the optimum (47.9 uA at 0.35 times,
+55.6 uA at 1 time, 50.8 uA at 2.8 times the chosen width), so the fit is
+coarse by the step of the sweep. Both stages use the same widths, because
+with isolated wells each stage's switches see the same VGS and VSB.
+
+An earlier fit with 6.5 pF flying capacitors gave the same k (3.54) and
+widths of 4.2 um and 15.0 um. The capacitors were raised to 9.75 pF for the
+start-up time at ss_cold (see the design failures), and the widths follow
+C in equation (31).

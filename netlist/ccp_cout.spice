@@ -1,9 +1,10 @@
 * ==============================================================================
-* ccp_cout.spice  50 pF output reservoir
+* ccp_cout.spice  62.5 pF output reservoir
 * ==============================================================================
 
 .subckt ccp_cout VOUT VSS
-* 16 x 3.13 pF MIM units, top plate on VOUT
+* 20 x 3.13 pF MIM units, top plate on VOUT. 62.5 pF rather than 50 pF holds
+* the ripple at ff_hot with the 9.75 pF flying capacitors.
 XC1  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
 XC2  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
 XC3  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
@@ -20,4 +21,8 @@ XC13 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
 XC14 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
 XC15 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
 XC16 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
+XC17 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
+XC18 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
+XC19 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
+XC20 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4
 .ends ccp_cout

@@ -10,27 +10,31 @@
 * ------------------------------------------------------------------------------
 * Flying capacitors
 * ------------------------------------------------------------------------------
-* 4 x 1.63 pF units a branch (6.5 pF), top plate on the flying node
+* 6 x 1.63 pF units a branch (9.75 pF), top plate on the flying node
 XCA1 FA CKA sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCA2 FA CKA sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCA3 FA CKA sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCA4 FA CKA sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+XCA5 FA CKA sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+XCA6 FA CKA sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCB1 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCB2 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCB3 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XCB4 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+XCB5 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+XCB6 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* W = 2 k C (VSP - V2) / (T ISR), k = 3.54 fitted by make sizing at tt,
-* C = 6.5 pF, T = 100 ns, ISR per um at VGS = VDD and VSB = 0 (isolated wells)
-* NMOS: VSP - V2 = 0.84 V, ISR = 91.6 A/m, W = 4.2 um
-XMNA FA FB INA  pw sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 as=1.22 ad=1.22 ps=8.98 pd=8.98
-XMNB FB FA INB  pw sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 as=1.22 ad=1.22 ps=8.98 pd=8.98
-* PMOS: V1 - VSP = 0.96 V, ISR = 29.7 A/m, W = 15.0 um
-XMPA FA FB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMPB FB FA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* W = 2 k C (VSP - V2) / (T ISR), k = 3.55 fitted by make sizing at tt,
+* C = 9.75 pF, T = 100 ns, ISR per um at VGS = VDD and VSB = 0 (isolated wells)
+* NMOS: VSP - V2 = 0.83 V, ISR = 91.6 A/m, W = 6.3 um
+XMNA FA FB INA  pw sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 as=1.83 ad=1.83 ps=13.18 pd=13.18
+XMNB FB FA INB  pw sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 as=1.83 ad=1.83 ps=13.18 pd=13.18
+* PMOS: V1 - VSP = 0.97 V, ISR = 29.7 A/m, W = 22.6 um
+XMPA FA FB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 as=6.53 ad=6.53 ps=45.58 pd=45.58
+XMPB FB FA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 as=6.53 ad=6.53 ps=45.58 pd=45.58
 
 * ------------------------------------------------------------------------------
 * Dynamic well bias
@@ -55,8 +59,8 @@ XDNW VSS nw sky130_fd_pr__model__parasitic__diode_ps2dn area=1200 perim=140
 * ------------------------------------------------------------------------------
 CWA FA  VSS 20f
 CWB FB  VSS 20f
-* met3 bottom plate over substrate, 3250 um2
-CPA CKA VSS 120f
-CPB CKB VSS 120f
+* met3 bottom plate over substrate, 4900 um2
+CPA CKA VSS 180f
+CPB CKB VSS 180f
 
 .ends ccp_stage1

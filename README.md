@@ -5,6 +5,7 @@ an on-chip NMOS high-side load switch from a 1.62 to 1.98 V supply over
 -40 to 125 C. Two cross-coupled doubler stages on 5 V devices pump the supply
 to about three times VDD. A res_high_po divider, a trim mux and a clocked
 comparator skip clock cycles to hold the output at the selected code. The
+flying capacitors are 9.75 pF a branch and the output reservoir 62.5 pF. The
 switches are sized by the time-response method for reverse current, and the
 NMOS of both stages sit in isolated p-wells whose wells follow the flying
 nodes.
@@ -24,7 +25,7 @@ nodes.
    │P1   │P2           │
  ccp_clkbuf x 4 (one per flying capacitor)
    │     │             │
- VDD ─► ccp_stage1 ─ VMID ─► ccp_stage2 ─► VOUT ── ccp_cout 50 pF
+ VDD ─► ccp_stage1 ─ VMID ─► ccp_stage2 ─► VOUT ── ccp_cout 62.5 pF
 ```
 
 ## 2. Ports
