@@ -145,9 +145,11 @@ These cases were found later by reading the plan and the specification.
      - A pump that cannot hold 20 uA at ss_cold still averages above 3.88 V
        over a window that starts at 4.00 V.
      - serious
-     - The regulate bench starts at 3.90 V, measures after 1.5 us, and
-       reports the difference of the two half-window means.
-     - rows regulation, regulate_settled
+     - The regulate bench starts at 3.90 V and measures after 1.5 us. A pump
+       that cannot hold the load pumps every cycle, so the share of cycles
+       pumped must stay under 90 %. The startup bench reports a miss when
+       the output has not reached regulation by the end of the run.
+     - rows regulation, regulate_headroom, startup, startup_regulating
    * - S4
      - The non-overlap generator and gating switch are never drawn, though
        they set the dead time and so the plate crossings.

@@ -59,3 +59,20 @@ stage 1 NMOS widened from 4.2 to 12 um (2.58 V), both stages' NMOS at 12 um
 (2.58 V), every switch doubled (2.84 V), and PMOS start-up bypasses from each
 stage input to its output of 2 and 4 um (2.89 V for both). None of them
 raises the charge a packet carries, which is what limits the rate.
+
+Fix: the flying capacitors were raised from 6.5 to 9.75 pF a branch, with
+the plate drivers scaled to keep 0.5 to 1 ns edges, the switches resized by
+equation (31) with the same fitted k, and the reservoir raised from 50 to
+62.5 pF to hold the larger packets under the ripple limit. A first try with
+4.2 um and 15 um switches reached regulation 8.1 us after enable at
+ss_cold; with the resized switches the startup bench gives 7.6 us.
+
+5. Half-window means did not show settling
+------------------------------------------
+
+The regulate and startup benches first judged settling by the difference of
+the means of the two halves of the window (5 mV at most). In skip mode each
+1.5 us half holds two or three bursts, so the halves of a settled loop
+differed by up to 11.5 mV at tt, and the test failed without a fault. Fix:
+regulation is judged by the share of cycles pumped, which a pump that cannot
+hold the load keeps at 100 %. The half-window difference is still printed.

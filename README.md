@@ -46,7 +46,47 @@ READY is not built yet.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below is the `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone of
+commit 314c72a (34 minutes on 8 cores). Every figure comes from the schematic: no block is drawn yet,
+and the rows that the specification sets on extracted stages are judged on the schematic until
+they are. Rows not measured belong to the model, the logic bench and the logic flow, which are
+not built yet. Open rows are listed with their figures in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0039 | V | tt | 4.0039 | 4.0039 | met on the schematic |
+| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0294 | V | ff_hot | 3.9863 | 4.0294 | met on the schematic |
+| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.15399 | V | ff_hot | 0.078873 | 0.15399 | met on the schematic |
+| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0396 | V | ff_hot sample 5 | 3.9737 | 4.0396 | met on the schematic |
+| Time from enable to 90% of the final output at 20 uA | at most 10 | 7.6123 | us | ss_cold | 2.5007 | 7.6123 | met on the schematic |
+| Supply current in regulation with no load | at most 80 | 14.012 | uA | tt | 14.012 | 14.012 | met on the schematic |
+| Output at code 0, low end of the trim span | at most 3.7 | 3.6788 | V | tt | 3.6788 | 3.6788 | met on the schematic |
+| Output at code 7, high end of the trim span | at least 4.4 | 4.4096 | V | tt | 4.4096 | 4.4096 | met on the schematic |
+| Smallest step between adjacent codes | at least 0.07 | 0.083734 | V | tt | 0.083734 | 0.083734 | met on the schematic |
+| Largest step between adjacent codes | at most 0.13 | 0.12862 | V | tt | 0.12862 | 0.12862 | met on the schematic |
+| Largest reverse over forward charge of any switch, open loop at 20 uA | at most 10 | 3.1105 | % | ff_hot | 2.338 | 3.1105 | met on the schematic |
+| Reverse over forward charge, stretch goal | at most 5 | 3.1105 | % | ff_hot | 2.338 | 3.1105 | met on the schematic (stretch) |
+| Open-loop output drop at 20 uA with every switch twice as wide | at most 2 | 0.5507 | % | ss_cold | 0.5507 | 0.5507 | met on the schematic |
+| Power efficiency in regulation at 20 uA | at least 45 | 48.756 | % | tt | 48.756 | 48.756 | met on the schematic (stretch) |
+| Model against transistors, open-loop output at 20 uA | at most 3 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.91654 | V | ff_hot | 0.41384 | 0.91654 | missed on the schematic |
+| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 1.3147 | V | tt | 1.2578 | 1.3147 | missed on the schematic |
+| Largest forward bias of any stage junction, open loop at 20 uA | at most 0.4 | 0.15784 | V | ss_cold | 0.11533 | 0.15784 | met on the schematic |
+| Spread of the four bottom-plate crossings at a phase change | at most 0.2 | 0.029 | ns | ss_cold | 0.007 | 0.029 | met on the schematic |
+| Largest terminal-to-terminal voltage of a stage MOS, open loop | at most 5.5 | 2.0439 | V | ff_hot | 1.7082 | 2.0439 | met on the schematic |
+| Time constant from VOUT to TAP, worst code | at most 30 | 3.925 | ns | ss_cold | 2.4295 | 3.925 | met on the schematic |
+| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 32.69 | % | ss_cold | 13.315 | 32.69 | met on the schematic |
+| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.181 | % | ss_cold | 13.317 | 33.181 | met on the schematic |
+| Fastest 10-90% bottom-plate edge | at least 0.5 | 0.61969 | ns | ff_hot | 0.61969 | 0.71695 | met on the schematic |
+| Slowest 10-90% bottom-plate edge | at most 1 | 0.85384 | ns | ss_cold | 0.71874 | 0.85384 | met on the schematic |
+| Plate crossing spread of the clock path alone | at most 0.2 | 0.1386 | ns | ff_hot | 0.0092 | 0.1386 | met on the schematic |
+| Clock to CMP with TAP 2 mV from VREF | at most 10 | 2.2603 | ns | ss_cold | 0.44463 | 2.2603 | met on the schematic |
+| Failed checks of the controller's transistor-level deck | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ## 4. Use
 
