@@ -60,47 +60,9 @@ meas tran vsup avg v(VDD) from=1.5u to=4.5u
 let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
 
 * largest junction forward bias in both stages
-let fwd = -10
-foreach st xtop.xs1 xtop.xs2
-  foreach node fa fb
-    let dv = v({$st}.pw) - v({$st}.{$node})
-    meas tran peak max dv from=1.5u to=4.5u
-    if peak > fwd
-      let fwd = peak
-    end
-    let dv = v({$st}.{$node}) - v({$st}.nw)
-    meas tran peak max dv from=1.5u to=4.5u
-    if peak > fwd
-      let fwd = peak
-    end
-  end
-  let dv = v({$st}.pw) - v({$st}.nw)
-  meas tran peak max dv from=1.5u to=4.5u
-  if peak > fwd
-    let fwd = peak
-  end
-end
-let dv = v(xtop.xs1.pw) - v(VDD)
-meas tran peak max dv from=1.5u to=4.5u
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(xtop.xs2.pw) - v(xtop.vmid)
-meas tran peak max dv from=1.5u to=4.5u
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(xtop.vmid) - v(xtop.xs1.nw)
-meas tran peak max dv from=1.5u to=4.5u
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(VOUT) - v(xtop.xs2.nw)
-meas tran peak max dv from=1.5u to=4.5u
-if peak > fwd
-  let fwd = peak
-end
-let fwd_max_v = fwd
+let window_start = 1.5e-6
+let window_stop = 4.5e-6
+.include bench/junctions.inc
 
 print vout_mean
 print ripple_pp

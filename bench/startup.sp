@@ -61,47 +61,9 @@ if vfinal < 3.88
 end
 
 * largest junction forward bias in both stages
-let fwd = -10
-foreach st xtop.xs1 xtop.xs2
-  foreach node fa fb
-    let dv = v({$st}.pw) - v({$st}.{$node})
-    meas tran peak max dv from=0.2u to=10.5u
-    if peak > fwd
-      let fwd = peak
-    end
-    let dv = v({$st}.{$node}) - v({$st}.nw)
-    meas tran peak max dv from=0.2u to=10.5u
-    if peak > fwd
-      let fwd = peak
-    end
-  end
-  let dv = v({$st}.pw) - v({$st}.nw)
-  meas tran peak max dv from=0.2u to=10.5u
-  if peak > fwd
-    let fwd = peak
-  end
-end
-let dv = v(xtop.xs1.pw) - v(VDD)
-meas tran peak max dv from=0.2u to=10.5u
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(xtop.xs2.pw) - v(xtop.vmid)
-meas tran peak max dv from=0.2u to=10.5u
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(xtop.vmid) - v(xtop.xs1.nw)
-meas tran peak max dv from=0.2u to=10.5u
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(VOUT) - v(xtop.xs2.nw)
-meas tran peak max dv from=0.2u to=10.5u
-if peak > fwd
-  let fwd = peak
-end
-let fwd_max_v = fwd
+let window_start = 0.2e-6
+let window_stop = 10.5e-6
+.include bench/junctions.inc
 
 print vfinal
 print t90_us

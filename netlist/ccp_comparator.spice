@@ -21,8 +21,13 @@ XRB3 rb2   rb3   VSS sky130_fd_pr__res_high_po w=0.35 l=220
 XRB4 rb3   bias  VSS sky130_fd_pr__res_high_po w=0.35 l=220
 
 * mirror 2 : 4 : 1, long channel for ratio accuracy, tail 2.6 uA at tt
-XMB  bias  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMT  tail  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* unit devices repeated, so that each draws its own mismatch
+XMB1 bias  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMB2 bias  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT1 tail  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT2 tail  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT3 tail  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT4 tail  bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMR  pbias bias  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2     as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * bleed reference, same size as the bleed sources
