@@ -7,9 +7,13 @@ TCLSH   ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all regulate test unit sizing clean
+.PHONY: all setup regulate test unit sizing clean
 
 all: ctrl
+
+# Missing tools come from Debian; signoff and the PDK must be on the machine
+setup:
+	bash .ci/setup
 
 include mk/ctrl.mk
 
@@ -17,17 +21,17 @@ include mk/ctrl.mk
 # Main bench
 # ------------------------------------------------------------------------------
 
-regulate: ctrl
+regulate: setup ctrl
 	$(SIGNOFF) sim signoff/ccp.toml regulate --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-unit: ctrl-test
+unit: setup ctrl-test
 	$(TCLSH) tests/widen_test.tcl
 
-test: ctrl unit
+test: setup ctrl unit
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

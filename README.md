@@ -90,7 +90,8 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 
 ## 4. Use
 
-Two commands set up and check the project on a fresh machine:
+Two commands set up and check the project on a fresh machine. Each first
+runs `.ci/setup`, which installs missing tools from Debian's packages:
 
 | Command | What it does |
 |---|---|
@@ -112,7 +113,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list,
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top` |
+| `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top`; the divider's string is typed out by `scripts/gen_divider_string.tcl` |
 | `rtl/` | `ccp_ctrl.sv`, mapped to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` |
 | `bench/` | ngspice decks of every bench |
 | `scripts/` | Tcl scripts: logic mapping, SPICE writer, widen bench |
