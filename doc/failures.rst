@@ -28,15 +28,16 @@ the normal step 0.3 %. Fix: every simulation of the project runs with
 3. Well bias lags the flying nodes in skip mode
 -----------------------------------------------
 
-The regulate bench at tt shows the n-well 0.6 to 0.7 V below the rising
-flying node and the p-well up to 0.56 V above the falling one, at each packet
-in skip mode (limit 0.4 V). Each packet lifts a node past the stage output,
-and the cross-coupled bulk switches only start to conduct once the opposite
-node has moved, so the well follows late. Two wider pairs of bulk switches
-were tried in the same bench at tt, with the peak taken from the first edges
-after enable: 4/8 um gave 0.87 V and 10/20 um gave 1.04 V, against 1.09 V
-for 2/4 um, so width alone does not close it. Open: the row stands in the
-pending list with its figure.
+In regulation the largest stage junction forward bias is 0.65 V at tt, 0.41
+V at ss_cold and 0.92 V at ff_hot (limit 0.4 V), from the rising flying node
+against its n-well and the falling node against its p-well, at each packet
+in skip mode. Each packet lifts a node past the stage output, and the cross-
+coupled bulk switches only start to conduct once the opposite node has
+moved, so the well follows late. On the first-cut stages, two wider pairs of
+bulk switches were tried in the same bench at tt, with the peak taken from
+the first edges after enable: 4/8 um gave 0.87 V and 10/20 um gave 1.04 V,
+against 1.09 V for 2/4 um, so width alone does not close it. Open: the row
+stands in the pending list with its figure.
 
 4. Start-up too slow at ss_cold
 -------------------------------
