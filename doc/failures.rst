@@ -31,8 +31,8 @@ the normal step 0.3 %. Fix: every simulation of the project runs with
 In regulation the largest stage junction forward bias is 0.65 V at tt, 0.41
 V at ss_cold and 0.92 V at ff_hot (limit 0.4 V), from the rising flying node
 against its n-well and the falling node against its p-well, at each packet
-in skip mode. Each packet lifts a node past the stage output, and the cross-
-coupled bulk switches only start to conduct once the opposite node has
+in skip mode. Each packet lifts a node past the stage output, and the
+cross-coupled bulk switches only start to conduct once the opposite node has
 moved, so the well follows late. On the first-cut stages, two wider pairs of
 bulk switches were tried in the same bench at tt, with the peak taken from
 the first edges after enable: 4/8 um gave 0.87 V and 10/20 um gave 1.04 V,
