@@ -46,10 +46,6 @@ meas tran vout_mean avg v(VOUT) from=1.5u to=4.5u
 meas tran vh1 avg v(VOUT) from=1.5u to=3u
 meas tran vh2 avg v(VOUT) from=3u to=4.5u
 let drift_mv = 1000*abs(vh2 - vh1)
-* share of cycles pumped; a pump that cannot hold the load never skips
-meas tran pumping avg v(xtop.pump_en) from=1.5u to=4.5u
-meas tran vlogic avg v(VDD) from=1.5u to=4.5u
-let duty_pct = 100*pumping/vlogic
 meas tran vmax max v(VOUT) from=1.5u to=4.5u
 meas tran vmin min v(VOUT) from=1.5u to=4.5u
 let ripple_pp = vmax - vmin
@@ -58,6 +54,10 @@ let ripple_pp = vmax - vmin
 meas tran isup avg i(VSUP) from=1.5u to=4.5u
 meas tran vsup avg v(VDD) from=1.5u to=4.5u
 let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
+
+* share of cycles pumped; a pump that cannot hold the load never skips
+meas tran pumping avg v(xtop.pump_en) from=1.5u to=4.5u
+let duty_pct = 100*pumping/vsup
 
 * largest junction forward bias in both stages
 let window_start = 1.5e-6
