@@ -47,7 +47,7 @@ READY is not built yet.
 ## 3. Results
 
 The table below is the `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone of
-commit 314c72a (34 minutes on 8 cores). Every figure comes from the schematic: no block is drawn yet,
+commit f863114 (31 minutes on 8 cores). Every figure comes from the schematic: no block is drawn yet,
 and the rows that the specification sets on extracted stages are judged on the schematic until
 they are. Rows not measured belong to the model, the logic bench and the logic flow, which are
 not built yet. Open rows are listed with their figures in `signoff/pending`.
@@ -57,7 +57,7 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 | Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0039 | V | tt | 4.0039 | 4.0039 | met on the schematic |
 | Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0294 | V | ff_hot | 3.9863 | 4.0294 | met on the schematic |
 | Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.15399 | V | ff_hot | 0.078873 | 0.15399 | met on the schematic |
-| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0396 | V | ff_hot sample 5 | 3.9737 | 4.0396 | met on the schematic |
+| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0452 | V | ff_hot sample 1 | 3.9821 | 4.0452 | met on the schematic |
 | Time from enable to 90% of the final output at 20 uA | at most 10 | 7.6123 | us | ss_cold | 2.5007 | 7.6123 | met on the schematic |
 | Supply current in regulation with no load | at most 80 | 14.012 | uA | tt | 14.012 | 14.012 | met on the schematic |
 | Output at code 0, low end of the trim span | at most 3.7 | 3.6788 | V | tt | 3.6788 | 3.6788 | met on the schematic |
@@ -82,6 +82,8 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 | Time constant from VOUT to TAP, worst code | at most 30 | 3.925 | ns | ss_cold | 2.4295 | 3.925 | met on the schematic |
 | Share of clock cycles pumped in regulation at 20 uA | at most 90 | 32.69 | % | ss_cold | 13.315 | 32.69 | met on the schematic |
 | Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.181 | % | ss_cold | 13.317 | 33.181 | met on the schematic |
+| Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.66 | ns | tt | 110.66 | 110.66 | met on the schematic |
+| Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9994 | V | tt | 3.9994 | 3.9994 | met on the schematic |
 | Fastest 10-90% bottom-plate edge | at least 0.5 | 0.61969 | ns | ff_hot | 0.61969 | 0.71695 | met on the schematic |
 | Slowest 10-90% bottom-plate edge | at most 1 | 0.85384 | ns | ss_cold | 0.71874 | 0.85384 | met on the schematic |
 | Plate crossing spread of the clock path alone | at most 0.2 | 0.1386 | ns | ff_hot | 0.0092 | 0.1386 | met on the schematic |
