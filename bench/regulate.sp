@@ -4,32 +4,13 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and stimulus
+* Enable, trim and load
 * ------------------------------------------------------------------------------
-* the IP draws from VDD alone, the bench buffers from VDRV
-VSUP VSUP 0 {vdd}
-RSUP VSUP VDD 1
-VDRV VDRV 0 {vdd}
-
-VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 VEN  ENS  0 pulse(0 {vdd} 260n 1n 1n 1 2)
 VT0  T0S  0 {vdd}
 VT1  T1S  0 {vdd}
 VT2  T2S  0 0
-XBC  CLKS 0 0 VDRV VDRV CLK  sky130_fd_sc_hd__buf_2
-XBE  ENS  0 0 VDRV VDRV EN   sky130_fd_sc_hd__buf_2
-XB0  T0S  0 0 VDRV VDRV TR0  sky130_fd_sc_hd__buf_2
-XB1  T1S  0 0 VDRV VDRV TR1  sky130_fd_sc_hd__buf_2
-XB2  T2S  0 0 VDRV VDRV TR2  sky130_fd_sc_hd__buf_2
-VREFS REFS 0 1.2
-RREF  REFS VREF 10k
-
-* ------------------------------------------------------------------------------
-* Device and load
-* ------------------------------------------------------------------------------
-.include build/ccp_ctrl.spice
-.include netlist/ccp_top.spice
-XTOP VDD 0 CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+.include bench/drive.inc
 IL VOUT 0 20u
 CL VOUT 0 50p
 

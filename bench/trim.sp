@@ -4,33 +4,14 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and stimulus
-* codes 0 to 7, each held 1.6 us from 0.3 us; the bits change while CLK is low
+* Enable, trim and load
 * ------------------------------------------------------------------------------
-* the IP draws from VDD alone, the bench buffers from VDRV
-VSUP VSUP 0 {vdd}
-RSUP VSUP VDD 1
-VDRV VDRV 0 {vdd}
-
-VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+* codes 0 to 7, each held 1.6 us from 0.3 us; the bits change while CLK is low
 VEN  ENS  0 pulse(0 {vdd} 260n 1n 1n 1 2)
 VT0  T0S  0 pwl(0 0 1.9u 0 1.901u {vdd} 3.5u {vdd} 3.501u 0 5.1u 0 5.101u {vdd} 6.7u {vdd} 6.701u 0 8.3u 0 8.301u {vdd} 9.9u {vdd} 9.901u 0 11.5u 0 11.501u {vdd})
 VT1  T1S  0 pwl(0 0 3.5u 0 3.501u {vdd} 6.7u {vdd} 6.701u 0 9.9u 0 9.901u {vdd})
 VT2  T2S  0 pwl(0 0 6.7u 0 6.701u {vdd})
-XBC  CLKS 0 0 VDRV VDRV CLK  sky130_fd_sc_hd__buf_2
-XBE  ENS  0 0 VDRV VDRV EN   sky130_fd_sc_hd__buf_2
-XB0  T0S  0 0 VDRV VDRV TR0  sky130_fd_sc_hd__buf_2
-XB1  T1S  0 0 VDRV VDRV TR1  sky130_fd_sc_hd__buf_2
-XB2  T2S  0 0 VDRV VDRV TR2  sky130_fd_sc_hd__buf_2
-VREFS REFS 0 1.2
-RREF  REFS VREF 10k
-
-* ------------------------------------------------------------------------------
-* Device and load
-* ------------------------------------------------------------------------------
-.include build/ccp_ctrl.spice
-.include netlist/ccp_top.spice
-XTOP VDD 0 CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+.include bench/drive.inc
 IL VOUT 0 20u
 CL VOUT 0 50p
 
