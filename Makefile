@@ -9,13 +9,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup regulate test unit sizing clean
 
-all: ctrl
+all: ctrl layout
 
 # Missing tools come from Debian; signoff and the PDK must be on the machine
 setup:
 	bash .ci/setup
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Main bench
@@ -31,7 +32,7 @@ regulate: setup ctrl
 unit: setup ctrl-test
 	$(TCLSH) tests/widen_test.tcl
 
-test: setup ctrl unit
+test: setup ctrl layout unit
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -55,13 +55,4 @@ XMP8 N2   G       VDD  VDD sky130_fd_pr__pfet_01v8 w=12  l=0.15 as=3.48  ad=3.48
 * same as XMP7
 XMP9 P2   P1      N2   VDD sky130_fd_pr__pfet_01v8 w=12  l=0.15 as=3.48  ad=3.48  ps=24.58 pd=24.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* plain C because these stand for wiring, P1 and P2 each reach two drivers
-CWC  CLKB VSS 2f
-CWG  G    VSS 3f
-CWP1 P1   VSS 20f
-CWP2 P2   VSS 20f
-
 .ends ccp_clkgen

@@ -90,7 +90,18 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 | Clock to CMP with TAP 2 mV from VREF | at most 10 | 2.2603 | ns | ss_cold | 0.44463 | 2.2603 | met on the schematic |
 | Failed checks of the controller's transistor-level deck | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-## 4. Use
+## 4. Layout
+
+One cell is drawn so far. The table below gives its size, from `signoff run signoff/ccp_clkgen.toml`
+on this machine (zero DRC errors in the KLayout deck and Magic's full rules, LVS match). The
+whole-circuit benches simulate it as extracted, capacitance only. The stages and plate drivers
+are still simulated as schematics with estimated wire loads.
+
+| Cell | Size | Area | Row of its own configuration |
+|---|---|---|---|
+| ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
+
+## 5. Use
 
 Two commands set up and check the project on a fresh machine. Each first
 runs `.ci/setup`, which installs missing tools from Debian's packages:
@@ -100,25 +111,27 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 | `make regulate` | builds the controller netlist and runs the main bench (regulation at the typical corner) |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
-`make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`.
+`make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`, and
+`make layout` draws the finished cells into `build/layout/` with Magic.
 
-## 5. Tools
+## 6. Tools
 
-The project needs ngspice, Yosys, Icarus Verilog, Tcl with tcllib, make, the
+The project needs ngspice, Yosys, Icarus Verilog, Magic, Tcl with tcllib, make, the
 sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` is
 the project's sign-off: only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `.ci/run` prints. The locked limits are in
 `signoff/ccp.limits.toml`, an exact copy of the project's lock.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top`; the divider's string is typed out by `scripts/gen_divider_string.tcl` |
 | `rtl/` | `ccp_ctrl.sv`, mapped to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` |
 | `bench/` | ngspice decks of every bench |
+| `layout/` | Magic Tcl scripts that draw each finished cell from the PDK's device generators |
 | `scripts/` | Tcl scripts: logic mapping, SPICE writer, widen bench |
-| `signoff/` | sign-off configuration, locked limits and pending list |
+| `signoff/` | sign-off configurations (`ccp.toml` for the whole pump, one of kind analog per drawn cell), locked limits and pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, switch sizing |
