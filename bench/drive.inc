@@ -2,14 +2,12 @@
 * drive.inc  Supplies, clock, reference and the whole circuit
 * ==============================================================================
 * The including deck sets the enable (ENS) and trim (T0S to T2S) sources. The
-* IP draws from VDD alone, the bench buffers from VDRV.
+* IP draws from VDD and returns into VSSI, the bench buffers use VDRV.
 
 * ------------------------------------------------------------------------------
 * Supplies and drivers
 * ------------------------------------------------------------------------------
-VSUP VSUP 0 {vdd}
-RSUP VSUP VDD 1
-VDRV VDRV 0 {vdd}
+.include bench/supply.inc
 
 VCLK CLKS 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 XBC  CLKS 0 0 VDRV VDRV CLK  sky130_fd_sc_hd__buf_2
@@ -25,4 +23,4 @@ RREF  REFS VREF 10k
 * ------------------------------------------------------------------------------
 .include build/ccp_ctrl.spice
 .include netlist/ccp_top.spice
-XTOP VDD 0 CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+XTOP VDD VSSI CLK EN TR0 TR1 TR2 VREF VOUT ccp_top

@@ -1,13 +1,26 @@
 * ==============================================================================
-* junctions.inc  Largest stage junction forward bias, control lines
+* junctions.inc  Stage junction forward bias and device voltage
 * ==============================================================================
-* Included inside .control after window_start and window_stop are set. It
-* covers the flying nodes against both wells, p-well against deep n-well, and
-* each p-well against its stage input and each n-well against its output.
+* Included inside .control after window_start and window_stop are set, with
+* the stage instances in st1 and st2 and their ports in in1, out1, in2, out2.
+* Every n+ region of a stage lies in its p-well and every p+ region in its
+* n-well, so each junction is one of the differences below.
 
 let fwd = -10
-foreach st xtop.xs1 xtop.xs2
-  foreach node fa fb
+let vdev = 0
+foreach stage 1 2
+  if $stage = 1
+    set st = $st1
+    set in = $in1
+    set out = $out1
+  else
+    set st = $st2
+    set in = $in2
+    set out = $out2
+  end
+
+  * n+ in the p-well, p+ in the n-well
+  foreach node fa fb ra rb qa qb
     let dv = v({$st}.pw) - v({$st}.{$node})
     meas tran peak max dv from=$&window_start to=$&window_stop
     if peak > fwd
@@ -19,30 +32,41 @@ foreach st xtop.xs1 xtop.xs2
       let fwd = peak
     end
   end
+
+  * ports against the wells, and the wells against each other
+  let ports = vector(4)
+  let dv = v({$st}.pw) - v($in)
+  meas tran peak max dv from=$&window_start to=$&window_stop
+  let ports[0] = peak
+  let dv = v({$st}.pw) - v($out)
+  meas tran peak max dv from=$&window_start to=$&window_stop
+  let ports[1] = peak
+  let dv = v($out) - v({$st}.nw)
+  meas tran peak max dv from=$&window_start to=$&window_stop
+  let ports[2] = peak
   let dv = v({$st}.pw) - v({$st}.nw)
   meas tran peak max dv from=$&window_start to=$&window_stop
-  if peak > fwd
-    let fwd = peak
+  let ports[3] = peak
+  if vecmax(ports) > fwd
+    let fwd = vecmax(ports)
+  end
+
+  * largest voltage between any two terminals, wells included
+  let top = v({$st}.nw)
+  let bottom = v({$st}.pw)
+  foreach node fa fb
+    let top = (top + v({$st}.{$node}) + abs(top - v({$st}.{$node})))/2
+    let bottom = (bottom + v({$st}.{$node}) - abs(bottom - v({$st}.{$node})))/2
+  end
+  let top = (top + v($in) + abs(top - v($in)))/2
+  let bottom = (bottom + v($in) - abs(bottom - v($in)))/2
+  let top = (top + v($out) + abs(top - v($out)))/2
+  let bottom = (bottom + v($out) - abs(bottom - v($out)))/2
+  let dv = top - bottom
+  meas tran peak max dv from=$&window_start to=$&window_stop
+  if peak > vdev
+    let vdev = peak
   end
 end
-let dv = v(xtop.xs1.pw) - v(VDD)
-meas tran peak max dv from=$&window_start to=$&window_stop
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(xtop.xs2.pw) - v(xtop.vmid)
-meas tran peak max dv from=$&window_start to=$&window_stop
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(xtop.vmid) - v(xtop.xs1.nw)
-meas tran peak max dv from=$&window_start to=$&window_stop
-if peak > fwd
-  let fwd = peak
-end
-let dv = v(VOUT) - v(xtop.xs2.nw)
-meas tran peak max dv from=$&window_start to=$&window_stop
-if peak > fwd
-  let fwd = peak
-end
 let fwd_max_v = fwd
+let vdev_max_v = vdev

@@ -12,11 +12,13 @@ VT0  T0S  0 {vdd}
 VT1  T1S  0 {vdd}
 VT2  T2S  0 0
 .include bench/drive.inc
-IL VOUT 0 20u
-CL VOUT 0 50p
+IL VOUT VSSI 20u
+CL VOUT VSSI 50p
 
 .ic v(VOUT)=4.0 v(xtop.vmid)={vdd+1.05}
-+   v(xtop.xs1.pw)={vdd} v(xtop.xs1.nw)={vdd+1.05} v(xtop.xs2.pw)={vdd+1.05} v(xtop.xs2.nw)=4.0
++   v(xtop.xs1.pw)=1.05 v(xtop.xs1.nw)={2*vdd}
++   v(xtop.xs2.pw)={4.0-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
+.save v(VOUT) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
 .tran 0.1n 8.5u
 
 .control

@@ -11,12 +11,18 @@ VT0  T0S  0 {vdd}
 VT1  T1S  0 {vdd}
 VT2  T2S  0 0
 .include bench/drive.inc
-IL VOUT 0 20u
-CL VOUT 0 50p
+IL VOUT VSSI 20u
+CL VOUT VSSI 50p
 
 * Start just below regulation, so a pump that cannot hold 20 uA never reads high.
 .ic v(VOUT)=3.90 v(xtop.vmid)={vdd+1.05}
-+   v(xtop.xs1.pw)={vdd} v(xtop.xs1.nw)={vdd+1.05} v(xtop.xs2.pw)={vdd+1.05} v(xtop.xs2.nw)=3.90
++   v(xtop.xs1.pw)=1.05 v(xtop.xs1.nw)={2*vdd}
++   v(xtop.xs2.pw)={3.90-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
+.save v(VOUT) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
++     v(xtop.xs1.fa) v(xtop.xs1.fb) v(xtop.xs1.ra) v(xtop.xs1.rb) v(xtop.xs1.qa) v(xtop.xs1.qb)
++     v(xtop.xs1.pw) v(xtop.xs1.nw)
++     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
++     v(xtop.xs2.pw) v(xtop.xs2.nw)
 .tran 0.1n 4.5u
 
 .control
@@ -35,6 +41,8 @@ let ripple_pp = vmax - vmin
 meas tran isup avg i(VSUP) from=1.5u to=4.5u
 meas tran vsup avg v(VDD) from=1.5u to=4.5u
 let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
+meas tran isup_min min i(VSUP) from=1.5u to=4.5u
+let ipeak_ma = -1e3*isup_min
 
 * share of cycles pumped; a pump that cannot hold the load never skips
 meas tran pumping avg v(xtop.pump_en) from=1.5u to=4.5u
@@ -43,12 +51,19 @@ let duty_pct = 100*pumping/vsup
 * largest junction forward bias in both stages
 let window_start = 1.5e-6
 let window_stop = 4.5e-6
+set st1 = xtop.xs1
+set in1 = VDD
+set out1 = xtop.vmid
+set st2 = xtop.xs2
+set in2 = xtop.vmid
+set out2 = VOUT
 .include bench/junctions.inc
 
 print vout_mean
 print ripple_pp
 print efficiency_pct
 print drift_mv
+print ipeak_ma
 print duty_pct
 print fwd_max_v
 .endc

@@ -12,11 +12,13 @@ VT0  T0S  0 pwl(0 0 1.9u 0 1.901u {vdd} 3.5u {vdd} 3.501u 0 5.1u 0 5.101u {vdd} 
 VT1  T1S  0 pwl(0 0 3.5u 0 3.501u {vdd} 6.7u {vdd} 6.701u 0 9.9u 0 9.901u {vdd})
 VT2  T2S  0 pwl(0 0 6.7u 0 6.701u {vdd})
 .include bench/drive.inc
-IL VOUT 0 20u
-CL VOUT 0 50p
+IL VOUT VSSI 20u
+CL VOUT VSSI 50p
 
 .ic v(VOUT)=3.60 v(xtop.vmid)={vdd+0.9}
-+   v(xtop.xs1.pw)={vdd} v(xtop.xs1.nw)={vdd+0.9} v(xtop.xs2.pw)={vdd+0.9} v(xtop.xs2.nw)=3.60
++   v(xtop.xs1.pw)=0.9 v(xtop.xs1.nw)={2*vdd}
++   v(xtop.xs2.pw)={3.60-vdd} v(xtop.xs2.nw)={2*vdd+0.9}
+.save v(VOUT) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
 .tran 0.1n 13.1u
 
 .control

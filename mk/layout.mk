@@ -12,5 +12,6 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout: $@ was not written, see build/layout/$*.log"; exit 1; }

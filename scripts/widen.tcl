@@ -5,7 +5,8 @@
 #   tclsh scripts/widen.tcl double IN OUT     write IN with the stage MOS doubled
 #   tclsh scripts/widen.tcl run               the widen bench under signoff
 
-set stages {ccp_stage1 ccp_stage2}
+set stages   {ccp_stage}
+set switches {xmna xmnb xmpa xmpb}
 
 # ------------------------------------------------------------------------------
 # Netlist doubling
@@ -79,8 +80,8 @@ proc double_stages {text stages} {
                 error ".ends outside a subcircuit"
             }
             set inside ""
-        } elseif {[lsearch -exact $stages $inside] >= 0 && [string match x* $first]
-                  && [regexp {sky130_fd_pr__[np]fet_} $line]} {
+        } elseif {[lsearch -exact $stages $inside] >= 0
+                  && [lsearch -exact $::switches $first] >= 0} {
             set line [double_device $line]
             incr doubled
         }

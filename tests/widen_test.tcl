@@ -48,7 +48,9 @@ check "nmos length"    {[size $text XMNA l] == 0.5}
 check "continued pmos" {[size $text XMPA w] == 24.0 && [size $text XMPA as] == 6.96}
 check "upper case"     {[size $text XMNB w] == 5.0 && [size $text XMNB ad] == 1.45}
 check "capacitor kept" {[size $text XCA1 w] == 28.4}
-check "driver kept"    {[size $text XMN3 w] == 34}
+check "clamp kept"     {[size $text XMC w] == 2}
+check "replica kept"   {[size $text XMRNA w] == 1}
+check "driver kept"    {[regexp -line {^XMNA OUT .* w=34 } $text]}
 
 # ------------------------------------------------------------------------------
 # Garbled netlists fail
