@@ -29,7 +29,7 @@ regulate: setup ctrl
 # Tests
 # ------------------------------------------------------------------------------
 
-unit: setup ctrl-test
+unit: setup ctrl-test ctrl-gate-test
 	$(TCLSH) tests/widen_test.tcl
 
 test: setup ctrl layout unit

@@ -152,17 +152,24 @@ if sel5_v < high | sel_moved_v > low
   echo "ctrl: code 101 not decoded"
 end
 
-* EN falling clears PUMP_EN at once, tap held while disabled
+* EN falling clears PUMP_EN just after the next rising edge (950 ns), not
+* before, and the tap is held while disabled
+let pump_en_kept_min_v = -1
 let en_off_delay_s = -1
-meas tran en_off_delay_s trig v(EN) val=$&half fall=1 td=900n targ v(PUMP_EN) val=$&half fall=1 td=900n
+meas tran pump_en_kept_min_v min v(PUMP_EN) from=925n to=950n
+meas tran en_off_delay_s trig v(CLK) val=$&half rise=1 td=930n targ v(PUMP_EN) val=$&half fall=1 td=900n
 let en_off_delay_ns = en_off_delay_s * 1e9
 let pump_en_dis_max_v = 99
 let sel_dis_min_v = -1
-meas tran pump_en_dis_max_v max v(PUMP_EN) from=935n to=1500n
+meas tran pump_en_dis_max_v max v(PUMP_EN) from=960n to=1500n
 meas tran sel_dis_min_v min v(S5) from=935n to=1500n
+if pump_en_kept_min_v < high
+  let failures = failures + 1
+  echo "ctrl: PUMP_EN cleared before the clock edge after EN fell"
+end
 if en_off_delay_s < 0 | en_off_delay_s > 5n | pump_en_dis_max_v > low
   let failures = failures + 1
-  echo "ctrl: PUMP_EN not cleared while EN is low"
+  echo "ctrl: PUMP_EN not cleared at the clock edge after EN fell"
 end
 if sel_dis_min_v < high
   let failures = failures + 1
@@ -181,7 +188,7 @@ let iq_na = iq_ua * 1e3
 print vdd_v sel3_v sel_others_v pump_en_off_max_v
 print pump_en_delay_ns pump_en_on_v cmp_delay_ns pump_en_margin_ns
 print pump_en_hold_min_v sel5_v sel_moved_v
-print en_off_delay_ns pump_en_dis_max_v sel_dis_min_v
+print pump_en_kept_min_v en_off_delay_ns pump_en_dis_max_v sel_dis_min_v
 print idd_clocked_ua iq_ua iq_na
 print failures
 .endc

@@ -16,18 +16,21 @@ CL VOUT VSSI 50p
 .ic v(VOUT)=4.0 v(xtop.vmid)={vdd+1.05}
 +   v(xtop.xs1.pw)=1.05 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={4.0-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
-.save v(VOUT) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
+.save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
 .tran 0.1n 8u
 
 .control
 run
 
+* output against the IP's own ground, which moves on its bond wire
+let vo = v(VOUT) - v(VSSI)
+
 * supply current over several bursts
 meas tran isup avg i(VSUP) from=2u to=8u
 let iq_ua = -1e6*isup
-meas tran vout_idle avg v(VOUT) from=2u to=8u
-meas tran vmax max v(VOUT) from=2u to=8u
-meas tran vmin min v(VOUT) from=2u to=8u
+meas tran vout_idle avg vo from=2u to=8u
+meas tran vmax max vo from=2u to=8u
+meas tran vmin min vo from=2u to=8u
 let ripple_idle = vmax - vmin
 
 print iq_ua

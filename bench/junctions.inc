@@ -33,20 +33,18 @@ foreach stage 1 2
     end
   end
 
-  * ports against the wells, and the wells against each other
-  let ports = vector(4)
+  * ports against the wells, and the wells against each other. No n+ region
+  * of the p-well sits on OUT, because the start-up clamp is in the substrate.
+  let ports = vector(3)
   let dv = v({$st}.pw) - v($in)
   meas tran peak max dv from=$&window_start to=$&window_stop
   let ports[0] = peak
-  let dv = v({$st}.pw) - v($out)
-  meas tran peak max dv from=$&window_start to=$&window_stop
-  let ports[1] = peak
   let dv = v($out) - v({$st}.nw)
   meas tran peak max dv from=$&window_start to=$&window_stop
-  let ports[2] = peak
+  let ports[1] = peak
   let dv = v({$st}.pw) - v({$st}.nw)
   meas tran peak max dv from=$&window_start to=$&window_stop
-  let ports[3] = peak
+  let ports[2] = peak
   if vecmax(ports) > fwd
     let fwd = vecmax(ports)
   end

@@ -28,12 +28,12 @@ XB2B P1 CK2B VDD VSSI ccp_clkbuf
 * each ammeter reads positive in the forward direction
 VI1A VDD  I1A  0
 VI1B VDD  I1B  0
-XS1  I1A I1B O1A O1B CK1A CK1B CLK PEN VDD VSSI ccp_stage
+XS1  I1A I1B O1A O1B CK1A CK1B CLK VDD VSSI ccp_stage
 VO1A O1A VMID 0
 VO1B O1B VMID 0
 VI2A VMID I2A  0
 VI2B VMID I2B  0
-XS2  I2A I2B O2A O2B CK2A CK2B CLK PEN VDD VSSI ccp_stage
+XS2  I2A I2B O2A O2B CK2A CK2B CLK VDD VSSI ccp_stage
 VO2A O2A VOUT 0
 VO2B O2B VOUT 0
 
@@ -62,9 +62,10 @@ run
 * ------------------------------------------------------------------------------
 * Open-loop output
 * ------------------------------------------------------------------------------
-meas tran vout_open avg v(VOUT) from=4u to=5u
-meas tran vh1 avg v(VOUT) from=4u to=4.5u
-meas tran vh2 avg v(VOUT) from=4.5u to=5u
+let vo = v(VOUT) - v(VSSI)
+meas tran vout_open avg vo from=4u to=5u
+meas tran vh1 avg vo from=4u to=4.5u
+meas tran vh2 avg vo from=4.5u to=5u
 let drift_mv = 1000*abs(vh2 - vh1)
 
 * ------------------------------------------------------------------------------

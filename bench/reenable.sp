@@ -18,14 +18,17 @@ CL VOUT VSSI 50p
 .ic v(VOUT)=4.0 v(xtop.vmid)={vdd+1.05}
 +   v(xtop.xs1.pw)=1.05 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={4.0-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
-.save v(VOUT) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
+.save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
 .tran 0.1n 8.5u
 
 .control
 run
 
+* output against the IP's own ground, which moves on its bond wire
+let vo = v(VOUT) - v(VSSI)
+
 * output left when enable returns
-meas tran vout_low find v(VOUT) at=5u
+meas tran vout_low find vo at=5u
 
 * The tap stays selected while disabled, so the first synchronised cycle
 * after enable must already pump.
@@ -34,7 +37,7 @@ meas tran tpump when v(xtop.pump_en)={vdd/2} rise=1 from=5u
 let reenable_delay_ns = 1e9*(tpump - ten)
 
 * back in regulation
-meas tran vout_after avg v(VOUT) from=7u to=8.5u
+meas tran vout_after avg vo from=7u to=8.5u
 
 print vout_low
 print reenable_delay_ns

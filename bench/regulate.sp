@@ -18,35 +18,43 @@ CL VOUT VSSI 50p
 .ic v(VOUT)=3.90 v(xtop.vmid)={vdd+1.05}
 +   v(xtop.xs1.pw)=1.05 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={3.90-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
-.save v(VOUT) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
+.save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
 +     v(xtop.xs1.fa) v(xtop.xs1.fb) v(xtop.xs1.ra) v(xtop.xs1.rb) v(xtop.xs1.qa) v(xtop.xs1.qb)
 +     v(xtop.xs1.pw) v(xtop.xs1.nw)
 +     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
 +     v(xtop.xs2.pw) v(xtop.xs2.nw)
-.tran 0.1n 4.5u
+* Maximum step from a convergence run at tt: 0.5 ns moved vout_mean by 0.1 mV
+* and efficiency by 0.03 points against 0.1 ns, and took a third of the time.
+.tran 0.5n 4.5u
 
 .control
 run
 
+* output against the IP's own ground, which moves on its bond wire
+let vo = v(VOUT) - v(VSSI)
+
 * regulated output over a settled window, in two halves
-meas tran vout_mean avg v(VOUT) from=1.5u to=4.5u
-meas tran vh1 avg v(VOUT) from=1.5u to=3u
-meas tran vh2 avg v(VOUT) from=3u to=4.5u
+meas tran vout_mean avg vo from=1.5u to=4.5u
+meas tran vh1 avg vo from=1.5u to=3u
+meas tran vh2 avg vo from=3u to=4.5u
 let drift_mv = 1000*abs(vh2 - vh1)
-meas tran vmax max v(VOUT) from=1.5u to=4.5u
-meas tran vmin min v(VOUT) from=1.5u to=4.5u
+meas tran vmax max vo from=1.5u to=4.5u
+meas tran vmin min vo from=1.5u to=4.5u
 let ripple_pp = vmax - vmin
 
-* efficiency against everything the IP draws
+* efficiency against everything the IP draws from the board supply
 meas tran isup avg i(VSUP) from=1.5u to=4.5u
-meas tran vsup avg v(VDD) from=1.5u to=4.5u
+meas tran vsup avg v(VSUP) from=1.5u to=4.5u
 let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
 meas tran isup_min min i(VSUP) from=1.5u to=4.5u
 let ipeak_ma = -1e3*isup_min
 
 * share of cycles pumped; a pump that cannot hold the load never skips
-meas tran pumping avg v(xtop.pump_en) from=1.5u to=4.5u
-let duty_pct = 100*pumping/vsup
+let pump = v(xtop.pump_en) - v(VSSI)
+let rail = v(VDD) - v(VSSI)
+meas tran pumping avg pump from=1.5u to=4.5u
+meas tran vlogic avg rail from=1.5u to=4.5u
+let duty_pct = 100*pumping/vlogic
 
 * largest junction forward bias in both stages
 let window_start = 1.5e-6

@@ -18,18 +18,21 @@ CL VOUT VSSI 50p
 .ic v(VOUT)=3.60 v(xtop.vmid)={vdd+0.9}
 +   v(xtop.xs1.pw)=0.9 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={3.60-vdd} v(xtop.xs2.nw)={2*vdd+0.9}
-.save v(VOUT) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
+.save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
 .tran 0.1n 13.1u
 
 .control
 run
+
+* output against the IP's own ground, which moves on its bond wire
+let vo = v(VOUT) - v(VSSI)
 
 * mean output over the last 1 us of each code
 let codes = vector(8)
 foreach code 0 1 2 3 4 5 6 7
   let start = 0.9e-6 + $code*1.6e-6
   let stop = start + 1e-6
-  meas tran vcode avg v(VOUT) from=$&start to=$&stop
+  meas tran vcode avg vo from=$&start to=$&stop
   let codes[$code] = vcode
 end
 let steps = codes[1,7] - codes[0,6]

@@ -36,8 +36,9 @@ cross-coupled bulk switches only start to conduct once the opposite node has
 moved, so the well follows late. On the first-cut stages, two wider pairs of
 bulk switches were tried in the same bench at tt, with the peak taken from
 the first edges after enable: 4/8 um gave 0.87 V and 10/20 um gave 1.04 V,
-against 1.09 V for 2/4 um, so width alone does not close it. Open: the row
-stands in the pending list with its figure.
+against 1.09 V for 2/4 um, so width alone does not close it. Fix: the
+bulk switches were removed, and each well is held on a rail where the nodes
+will go (entry 6).
 
 4. Start-up too slow at ss_cold
 -------------------------------
@@ -77,3 +78,34 @@ the means of the two halves of the window (5 mV at most). In skip mode each
 differed by up to 11.5 mV at tt, and the test failed without a fault. Fix:
 regulation is judged by the share of cycles pumped, which a pump that cannot
 hold the load keeps at 100 %. The half-window difference is still printed.
+
+6. Replica p-well rail lifted above the supply
+----------------------------------------------
+
+The wells of ``ccp_stage`` are held on rails from two small replica
+doublers, the n-well at IN + VDD and the p-well at OUT - VDD. In the first
+cut both replicas took their plates from an inverter pair on the gated
+clock, so during each clock edge both replica nodes were high together for
+a few tens of picoseconds. The p-well replica's NMOS pair then conducted
+from the high nodes into the p-well, which rose from 1.72 V to 2.1 V in the
+pump bench at tt, above the stage input, and forward-biased it against the
+NMOS sources (reverse charge 15.9 % on the stage-1 input ammeter). Fix: a
+NOR latch splits the gated clock into two phases whose highs never overlap.
+The p-well replica takes the two phases and the n-well replica their
+complements, whose lows never overlap. The pump bench then gives a junction
+peak of 0.11 V at tt, 0.15 V at ss_cold and 0.13 V at ff_hot.
+
+7. Plate drivers sized for the wrong load
+-----------------------------------------
+
+The first plate drivers (output PMOS 192 um) were sized against a bench that
+held the top plate on an ideal source, so they drove the whole 9.75 pF MIM.
+In the stage the top plate floats through the edge, and the drivers gave
+46 to 62 ps plate edges. With the supply through 1 nH and 0.5 ohm bond
+wires the pump bench at tt drew 26 mA peaks and the pad supply dipped to
+1.34 V. Fix: the output PMOS was cut to 24 um (NMOS 6.4 um) with the
+earlier stages scaled to keep the skew. Slower edges cost reverse charge,
+because the cross-coupled pair conducts from the output back to the input
+while both plates are mid-swing. At tt the worst switch gave 7.7 % with a
+9 um output PMOS, 6.8 % with 16 um, 6.4 % with 24 um and 5.7 % with 36 um,
+and 24 um keeps the peak supply current at 7.5 mA.

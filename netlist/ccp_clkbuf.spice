@@ -34,12 +34,4 @@ XMN3 OUT S2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4  l=0.15 nf=2 as=0.928 ad=1.856
 * 3.8x the NMOS for equal plate edges
 XMP3 OUT S2 VDD VDD sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=4 as=3.48  ad=4.35  ps=24.58 pd=30.96
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* plain C because these stand for wiring, OUT runs to the plate
-CW1 S1  VSS 2f
-CW2 S2  VSS 4f
-CWO OUT VSS 40f
-
 .ends ccp_clkbuf

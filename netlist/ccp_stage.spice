@@ -1,14 +1,13 @@
 * ==============================================================================
 * ccp_stage.spice  Cross-coupled doubler stage with well rails
 * ==============================================================================
-* Every NMOS of the cell sits in one isolated p-well (pw) over deep n-well, and
-* every PMOS in one n-well (nw) that also ties the deep n-well. Each well is
-* held where the flying nodes will go, not where they are: nw at IN + VDD, the
-* peak of a node, and pw at OUT - VDD, its valley. Two unloaded replica
-* doublers make the rails and run from CLK while EN is high, so the rails are
-* up before the synchroniser lets the main plates move.
+* Every NMOS of the cell but the start-up clamp sits in one isolated p-well
+* (pw) over deep n-well, and every PMOS in one n-well (nw) that also ties the
+* deep n-well. Each well is held where the flying nodes will go, not where
+* they are: nw at IN + VDD, the peak of a node, and pw at OUT - VDD, its
+* valley. Two unloaded replica doublers make the rails.
 
-.subckt ccp_stage INA INB OUTA OUTB CKA CKB CLK EN VDD VSS
+.subckt ccp_stage INA INB OUTA OUTB CKA CKB CLK VDD VSS
 
 * ------------------------------------------------------------------------------
 * Flying capacitors
@@ -43,21 +42,22 @@ XMPB FB FA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 as=6.53 ad=6.53 ps=
 * Start-up clamp
 * ------------------------------------------------------------------------------
 * Holds OUT within a threshold of IN while the next stage pulls on it, and is
-* off once the stage pumps
-XMC  INA INA OUTA pw sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 as=0.58 ad=0.58 ps=4.58  pd=4.58
+* off once the stage pumps. It sits in the substrate, not in pw, because the
+* p-well rail follows OUT - VDD down at start-up and its body effect would
+* leave the clamp without drive.
+XMC  INA INA OUTA VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * ------------------------------------------------------------------------------
 * Replica clock
 * ------------------------------------------------------------------------------
-* A NOR latch splits the EN-gated clock into phases X and Y whose highs never
-* overlap. The p-well replica takes X and Y, so its two nodes are never high
-* together and its NMOS pair cannot lift the p-well rail. The n-well replica
-* takes their complements, whose lows never overlap, so its PMOS pair cannot
-* pull the n-well rail down. Stopped, X is low and Y high.
+* A NOR latch splits the clock into phases X and Y whose highs never overlap.
+* The p-well replica takes X and Y, so its two nodes are never high together
+* and its NMOS pair cannot lift the p-well rail. The n-well replica takes their
+* complements, whose lows never overlap, so its PMOS pair cannot pull the
+* n-well rail down. The replicas run whenever CLK does, EN or not, so the
+* rails are settled before the first main edge after a long disable.
 XRN1 rck   CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XRN2 rck   EN    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XRN3 rck   CLK   rnand VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XRN4 rnand EN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XRN2 rck   CLK   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRI1 rckb  rck   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XRI2 rckb  rck   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 

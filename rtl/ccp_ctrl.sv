@@ -18,14 +18,20 @@ module ccp_ctrl (
   // Enable synchroniser
   // ---------------------------------------------------------------------------
 
+  // EN low clears the first stage at once but reaches pump_en only through
+  // the second, at the next rising edge, where both phases are already at
+  // rest. A fall of EN therefore never cuts a packet short. A near-edge fall
+  // can leave en_sync undecided for a moment, which is harmless because
+  // pump_en only has to be steady by the falling edge.
   always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+    if (!en)
       en_meta <= 1'b0;
-      en_sync <= 1'b0;
-    end else begin
+    else
       en_meta <= 1'b1;
-      en_sync <= en_meta;
-    end
+  end
+
+  always_ff @(posedge clk) begin
+    en_sync <= en_meta;
   end
 
   // ---------------------------------------------------------------------------

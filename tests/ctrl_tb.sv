@@ -153,7 +153,11 @@ module ctrl_tb;
     check("disable: pump_en not set before en falls", pump_en === 1'b1);
     en = 1'b0;
     #(SETTLE);
-    check("disable: pump_en not cleared at once", pump_en === 1'b0);
+    check("disable: pump_en cleared between edges", pump_en === 1'b1);
+    #(HALF);
+    check("disable: pump_en cleared in the low phase", pump_en === 1'b1);
+    after_rise(SETTLE);
+    check("disable: pump_en not cleared at the next edge", pump_en === 1'b0);
     check_sel("disable", 3'b011);
 
     // held while disabled, tap still loaded by the clock
@@ -186,7 +190,11 @@ module ctrl_tb;
     check("low disable: pump_en not held", pump_en === 1'b1);
     en = 1'b0;
     #(SETTLE);
-    check("low disable: pump_en not cleared at once", pump_en === 1'b0);
+    check("low disable: pump_en cleared in the low phase", pump_en === 1'b1);
+    #(HALF - 10 - SETTLE - 1);
+    check("low disable: pump_en cleared before the next edge", pump_en === 1'b1);
+    after_rise(SETTLE);
+    check("low disable: pump_en not cleared at the next edge", pump_en === 1'b0);
 
     // en pulse shorter than a clock period is lost
     after_rise(HALF + 10);
