@@ -29,8 +29,9 @@ regulate: setup ctrl
 # Tests
 # ------------------------------------------------------------------------------
 
-unit: setup ctrl-test ctrl-gate-test
+unit: setup ctrl-test ctrl-gate-test build/layout/ccp_clkbuf.gds
 	$(TCLSH) tests/widen_test.tcl
+	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/pictures_test.tcl
 
 test: setup ctrl layout unit
 	@status=0; for config in $(CONFIGS); do \

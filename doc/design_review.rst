@@ -155,6 +155,82 @@ These cases were found later by reading the plan and the specification.
      - The non-overlap generator and gating switch are never drawn, though
        they set the dead time and so the plate crossings.
      - serious
-     - ccp_clkgen is to be drawn with a symmetric latch and matched P1 and P2
-       routes, with its own layout row.
-     - not built (layout)
+     - ccp_clkgen is drawn with a symmetric NOR latch and mirrored P1 and P2
+       routes, and simulated extracted in every whole-circuit bench.
+     - row clkgen_dead_time of its own configuration (LVS match, zero DRC)
+
+3. Cases from the third review
+==============================
+
+These cases were found by a review of the first whole circuit on the
+schematic, with the figures it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R14
+     - Wells that follow the flying nodes through bulk switches lag a
+       skip-mode packet by about 2 ns, so the nodes forward-bias their wells
+       by 0.55 to 0.92 V in regulation and 1.31 V at the first edge.
+     - serious
+     - Each well is held where the nodes will go: the n-well on a rail at
+       IN + VDD and the p-well on a rail at OUT - VDD, from two unloaded
+       replica doublers that run with CLK, EN or not. A NOR latch gives the
+       replicas phases that never overlap (ccp design failures, section 6).
+     - rows junction_regulate, junction_startup, junction_pump at every
+       corner
+   * - R15
+     - The plate drivers were sized for the whole MIM, which the stage never
+       presents, and gave 46 to 62 ps edges and 38 mA supply peaks.
+     - serious
+     - Output PMOS cut from 192 to 24 um. Edges, crossings and the peak
+       supply current are measured on the stage's own plates in the pump
+       bench, and the whole-circuit benches take VDD and VSS through 1 nH
+       and 0.5 ohm each. The lower edge bound of 0.5 ns is not met, because
+       slower edges cost reverse charge (ccp design failures, section 7).
+     - rows plate_crossing, plate_edge_slow, plate_edge_fast (open),
+       reverse_charge; ipeak_ma of the pump and regulate benches
+   * - R16
+     - Efficiency was 21 % at ff_hot and the no-load current about 100 uA,
+       mostly leakage of the large drivers at 125 C.
+     - serious
+     - Smaller drivers (R15). The idle bench runs at every corner.
+     - row iq_noload_corners; efficiency_pct of the regulate bench at every
+       corner
+   * - R17
+     - At start-up stage 2 dragged VMID to 0.09 V, and the startup bench
+       started from typed-in node voltages.
+     - serious
+     - A diode-connected g5v0d10v5 NMOS clamp from IN to OUT in each stage,
+       placed in the substrate so that the p-well rail cannot take its
+       drive. The startup bench starts from the operating point with EN low
+       and holds EN low for five clocks.
+     - row junction_startup; vmid_min of the startup bench
+   * - R18
+     - CI took 31 minutes on 8 cores, mostly from a 0.1 ns maximum step and
+       938 divider units.
+     - serious
+     - Each whole-circuit deck takes its maximum step from a convergence run
+       (ccp simulation settings), saves only the nodes it measures, and the
+       divider is built of coarse units away from the taps.
+     - CI time printed by .ci/run
+   * - R19
+     - Trim steps ran from 84 to 129 mV at tt.
+     - minor
+     - The steps were measured again on the present stage and drivers.
+     - rows trim_step_min, trim_step_max
+   * - R20
+     - EN falling mid-phase cleared PUMP_EN at once and cut a packet short.
+       Comparator kickback had no row, and the offset ramp resolves 1 mV.
+     - minor
+     - EN low clears the first synchroniser stage at once and reaches
+       PUMP_EN at the next rising clock edge, where both phases are at rest.
+       The comparator bench prints kickback_mv. The offset ramp is unchanged
+       at 1 mV a cycle.
+     - Icarus test of ccp_ctrl (RTL and mapped netlist); row ctrl_checks

@@ -1,0 +1,58 @@
+# ==============================================================================
+# draw.tcl  Drawing procs shared by the cell layouts
+# ==============================================================================
+#
+# Coordinates are in um.
+
+# ------------------------------------------------------------------------------
+# Boxes and shapes
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc centred {x y width height} {
+    set w [expr {$width / 2.0}]
+    set h [expr {$height / 2.0}]
+    box [um [expr {$x - $w}]] [um [expr {$y - $h}]] [um [expr {$x + $w}]] [um [expr {$y + $h}]]
+}
+
+# ------------------------------------------------------------------------------
+# Contacts
+# ------------------------------------------------------------------------------
+
+proc mcon {x y} {
+    centred $x $y 0.17 0.17
+    sky130::mcon_draw
+}
+
+proc via1 {x y} {
+    centred $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+# ------------------------------------------------------------------------------
+# Wires and pins
+# ------------------------------------------------------------------------------
+
+# Horizontal and vertical wires of a given width, centred on the line
+proc hwire {layer x1 x2 y {width 0.26}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.23}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}

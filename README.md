@@ -92,14 +92,16 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 
 ## 4. Layout
 
-One cell is drawn so far. The table below gives its size, from `signoff run signoff/ccp_clkgen.toml`
-on this machine (zero DRC errors in the KLayout deck and Magic's full rules, LVS match). The
-whole-circuit benches simulate it as extracted, capacitance only. The stages and plate drivers
-are still simulated as schematics with estimated wire loads.
+Two cells are drawn so far, the clock generator and the bottom-plate driver. The table below
+gives their sizes, each from `signoff run` on the cell's own configuration in `signoff/` on this
+machine (zero DRC errors in the KLayout deck and Magic's full rules, LVS match). The
+whole-circuit benches simulate both as extracted, capacitance only. The stages are still
+simulated as schematics with estimated wire loads.
 
 | Cell | Size | Area | Row of its own configuration |
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
+| ccp_clkbuf | 9.00 x 14.30 um | 128.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.20 ns at tt, 0.20 ns at ss_cold, 0.22 ns at ff_hot, extracted) |
 
 ## 5. Use
 
@@ -113,11 +115,15 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 
 `make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`, and
 `make layout` draws the finished cells into `build/layout/` with Magic.
+`make pictures` renders each drawn cell from its GDS into `doc/layout_CELL.png`
+with KLayout, in the PDK's layer colours, at 600 pixels on the long side.
 
 ## 6. Tools
 
 The project needs ngspice, Yosys, Icarus Verilog, Magic, Tcl with tcllib, make, the
-sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` is
+sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`. The layout pictures
+and their unit test also need the KLayout Python module of the interpreter named by
+`PYTHON_EXE` (python3 if unset), which `.ci/setup` installs from PyPI when it is missing. `signoff` is
 the project's sign-off: only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `.ci/run` prints. The locked limits are in
@@ -130,8 +136,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list,
 | `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top`; the divider's string is typed out by `scripts/gen_divider_string.tcl` |
 | `rtl/` | `ccp_ctrl.sv`, mapped to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` |
 | `bench/` | ngspice decks of every bench |
-| `layout/` | Magic Tcl scripts that draw each finished cell from the PDK's device generators |
-| `scripts/` | Tcl scripts: logic mapping, SPICE writer, widen bench |
+| `layout/` | Magic Tcl scripts that draw each finished cell from the PDK's device generators, with their shared drawing procs in `layout/common/` |
+| `scripts/` | Tcl scripts (logic mapping, SPICE writer, widen bench) and the Python script that renders the layout pictures |
 | `signoff/` | sign-off configurations (`ccp.toml` for the whole pump, one of kind analog per drawn cell), locked limits and pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, switch sizing |
+| `doc/` | design review, design failures, switch sizing, and the layout pictures that `make pictures` renders |
