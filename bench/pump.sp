@@ -25,15 +25,16 @@ XB2B P1 CK2B VDD VSSI ccp_clkbuf
 * ------------------------------------------------------------------------------
 * Stages with ammeters
 * ------------------------------------------------------------------------------
-* each ammeter reads positive in the forward direction
+* each ammeter reads positive in the forward direction; the replicas take
+* IN and OUT on their own pins, outside the ammeters
 VI1A VDD  I1A  0
 VI1B VDD  I1B  0
-XS1  I1A I1B O1A O1B CK1A CK1B CLK VDD VSSI ccp_stage
+XS1  I1A I1B O1A O1B VDD  VMID CK1A CK1B CLK VDD VSSI ccp_stage
 VO1A O1A VMID 0
 VO1B O1B VMID 0
 VI2A VMID I2A  0
 VI2B VMID I2B  0
-XS2  I2A I2B O2A O2B CK2A CK2B CLK VDD VSSI ccp_stage
+XS2  I2A I2B O2A O2B VMID VOUT CK2A CK2B CLK VDD VSSI ccp_stage
 VO2A O2A VOUT 0
 VO2B O2B VOUT 0
 
@@ -52,8 +53,8 @@ CL  VOUT VSSI 50p
 .save v(VMID) v(VOUT) v(VDD) v(VSSI) v(I1A) v(O1A) v(I2A) v(O2A) i(VSUP)
 +     v(CK1A) v(CK1B) v(CK2A) v(CK2B)
 +     i(VI1A) i(VI1B) i(VO1A) i(VO1B) i(VI2A) i(VI2B) i(VO2A) i(VO2B)
-+     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw)
-+     v(xs2.fa) v(xs2.fb) v(xs2.ra) v(xs2.rb) v(xs2.qa) v(xs2.qb) v(xs2.pw) v(xs2.nw)
++     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw) v(xs1.qt)
++     v(xs2.fa) v(xs2.fb) v(xs2.ra) v(xs2.rb) v(xs2.qa) v(xs2.qb) v(xs2.pw) v(xs2.nw) v(xs2.qt)
 .tran 0.05n 5u
 
 .control

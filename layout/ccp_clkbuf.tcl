@@ -27,8 +27,9 @@ proc tap {kind x1 x2 y} {
 # ------------------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------------------
-# One subcell for each size, from the PDK generator, with every gate contact on
-# the channel side. Gate contacts carry li only, so metal 1 may cross them.
+# One subcell for each model and size, from the PDK generator, with every gate
+# contact on the channel side. Gate contacts carry li only, so metal 1 may
+# cross them.
 #
 # The generator staggers the gate contacts of a short multi-finger device
 # because their poly heads sit closer than the poly spacing. They are kept in
@@ -36,9 +37,11 @@ proc tap {kind x1 x2 y} {
 
 array set gate {}
 
-proc device {kind width fingers side} {
+proc device {kind flavour width fingers side} {
     global gate
-    set cell ccp_clkbuf_${kind}_w[string map {. p} $width]_nf${fingers}
+    set model [join [concat $kind 01v8 $flavour] _]
+    set name  [join [concat $kind $flavour] _]
+    set cell  ccp_clkbuf_${name}_w[string map {. p} $width]_nf${fingers}
     if {[info exists gate($cell)]} {
         return $cell
     }
@@ -47,10 +50,10 @@ proc device {kind width fingers side} {
                     topc $top botc [expr {1 - $top}] viagate 0 min_allc 0]
     load $cell -silent
     box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_01v8_draw \
-        [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] $params]
+    sky130::sky130_fd_pr__${model}_draw \
+        [dict merge [sky130::sky130_fd_pr__${model}_defaults] $params]
     select top cell
-    select area [string map {nfet nmos pfet pmos} $kind]
+    select area [string map {nfet nmos pfet pmos} $kind]$flavour
     set gate($cell) [select bbox]
     select clear
 
@@ -67,9 +70,9 @@ proc device {kind width fingers side} {
 }
 
 # Place a device with its first gate centred on x and one diffusion edge on y
-proc place {kind width fingers side x y edge} {
+proc place {kind flavour width fingers side x y edge} {
     global gate
-    set cell [device $kind $width $fingers $side]
+    set cell [device $kind $flavour $width $fingers $side]
     load ccp_clkbuf -silent
     lassign $gate($cell) x1 y1 x2 y2
     set reference [expr {$edge eq "top" ? $y2 : $y1}]
@@ -85,7 +88,7 @@ proc place {kind width fingers side x y edge} {
 # ------------------------------------------------------------------------------
 
 set width    9.0
-set top      14.0
+set top      16.0
 set rail     0.8
 
 set row_n    4.4
@@ -110,14 +113,14 @@ set pitch  0.475
 load ccp_clkbuf -silent
 
 # NMOS, gate contacts on top
-place nfet 0.64 1 top $input_gate                       $row_n top
-place nfet 1.5  1 top $middle_gate                      $row_n top
-place nfet 3.2  2 top [expr {$output_gate + $pitch}]    $row_n top
+place nfet {} 0.64 1 top $input_gate                    $row_n top
+place nfet {} 1.5  1 top $middle_gate                   $row_n top
+place nfet {} 3.2  2 top [expr {$output_gate + $pitch}] $row_n top
 
 # PMOS, gate contacts below
-place pfet 0.8  1 bottom $input_gate  $row_p bottom
-place pfet 3.4  2 bottom $middle_gate $row_p bottom
-place pfet 6    4 bottom $output_gate $row_p bottom
+place pfet {}  0.8 1 bottom $input_gate  $row_p bottom
+place pfet {}  3.4 2 bottom $middle_gate $row_p bottom
+place pfet hvt 8   4 bottom $output_gate $row_p bottom
 
 load ccp_clkbuf -silent
 
@@ -146,8 +149,8 @@ foreach {x height} [list [expr {$input_gate + $single}]  0.64 \
 # PMOS sources up to VDD
 foreach {x height} [list [expr {$input_gate + $single}]  0.8 \
                          [expr {$middle_gate + $multi}]  3.4 \
-                         [expr {$output_gate + $multi}]  6 \
-                         [expr {$output_gate + 5 * $multi}] 6] {
+                         [expr {$output_gate + $multi}]  8 \
+                         [expr {$output_gate + 5 * $multi}] 8] {
     vwire m1 $x [expr {$row_p + $height - 0.1}] [expr {$top - $rail + 0.1}]
 }
 

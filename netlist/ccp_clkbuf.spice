@@ -31,7 +31,7 @@ XMP2 S2  S1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8  l=0.15 nf=2 as=0.986 ad=1.972
 * Plate driver
 * ------------------------------------------------------------------------------
 XMN3 OUT S2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4  l=0.15 nf=2 as=0.928 ad=1.856 ps=7.98 pd=15.96
-* 3.8x the NMOS for equal plate edges
-XMP3 OUT S2 VDD VDD sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=4 as=3.48  ad=4.35  ps=24.58 pd=30.96
+* HVT against the leakage at 125 C, widened to hold the plate edges
+XMP3 OUT S2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 nf=4 as=4.64 ad=5.80 ps=32.58 pd=40.96
 
 .ends ccp_clkbuf

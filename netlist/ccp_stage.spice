@@ -5,9 +5,11 @@
 * (pw) over deep n-well, and every PMOS in one n-well (nw) that also ties the
 * deep n-well. Each well is held where the flying nodes will go, not where
 * they are: nw at IN + VDD, the peak of a node, and pw at OUT - VDD, its
-* valley. Two unloaded replica doublers make the rails.
+* valley. Two unloaded replica doublers make the rails. They take IN and OUT on
+* their own pins (INR, OUTR), so that the switch ammeters of the pump bench
+* see the switches alone.
 
-.subckt ccp_stage INA INB OUTA OUTB CKA CKB CLK VDD VSS
+.subckt ccp_stage INA INB OUTA OUTB INR OUTR CKA CKB CLK VDD VSS
 
 * ------------------------------------------------------------------------------
 * Flying capacitors
@@ -84,20 +86,27 @@ XRC4 RYB   RY    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.1
 * 0.5 pF units; unloaded, the plates only move the node parasitics
 XCRA ra RXB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCRB rb RYB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XMRNA ra rb INA pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMRNB rb ra INA pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRNA ra rb INR pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMRNB rb ra INR pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRPA ra rb nw  nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRPB rb ra nw  nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------------------
-* p-well rail, OUT - VDD
+* p-well rail, max(IN, OUT) - VDD
 * ------------------------------------------------------------------------------
+* While OUT is still below IN at start-up, a rail at OUT - VDD would leave the
+* NMOS switches with up to 2.7 V of source-body bias at ss_cold, and stage 1
+* would stop. The replica therefore pumps down from qt, the higher of IN and
+* OUT, which the two cross-gated PMOS select. Inside a threshold of each
+* other neither conducts and qt holds, which only lowers the rail.
+XMSI qt OUTR INR  nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMSO qt INR  OUTR nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCQA qa RX sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCQB qb RY sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XMQNA qa qb pw   pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMQNB qb qa pw   pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMQPA qa qb OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMQPB qb qa OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQPA qa qb qt   nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQPB qb qa qt   nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------------------
 * Well junctions

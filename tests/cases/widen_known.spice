@@ -1,5 +1,5 @@
 * widen test input: a stage whose main switches double and nothing else
-.subckt ccp_stage INA INB OUTA OUTB CKA CKB CLK VDD VSS
+.subckt ccp_stage INA INB OUTA OUTB INR OUTR CKA CKB CLK VDD VSS
 XMNA FA FB INA pw sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMPA FA FB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
 + as=3.48 ad=3.48 ps=24.58 pd=24.58

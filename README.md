@@ -101,7 +101,7 @@ simulated as schematics with estimated wire loads.
 | Cell | Size | Area | Row of its own configuration |
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
-| ccp_clkbuf | 9.00 x 14.30 um | 128.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.20 ns at tt, 0.20 ns at ss_cold, 0.22 ns at ff_hot, extracted) |
+| ccp_clkbuf | 9.00 x 16.30 um | 146.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.21 ns at tt, 0.21 ns at ss_cold, 0.23 ns at ff_hot, extracted) |
 
 ## 5. Use
 
