@@ -7,7 +7,7 @@ TCLSH   ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup regulate test unit sizing clean
+.PHONY: all setup regulate test unit sizing crossings clean
 
 all: ctrl layout
 
@@ -44,6 +44,11 @@ test: setup ctrl layout unit
 
 sizing:
 	$(SIGNOFF) sim bench/sizing.toml sizing --corner tt --samples 0
+
+# Both whole-circuit benches where the ranges cross, recorded in doc/crossings.rst
+crossings: setup ctrl layout
+	$(SIGNOFF) sim bench/crossings.toml regulate startup --out build/signoff/crossings \
+	  --corner ss_hot,ff_cold,ff_low_supply,ss_high_supply
 
 clean:
 	rm -rf build spec

@@ -26,15 +26,19 @@ XB2B P1 CK2B VDD VSSI ccp_clkbuf
 * Stages with ammeters
 * ------------------------------------------------------------------------------
 * each ammeter reads positive in the forward direction; the replicas take
-* IN and OUT on their own pins, outside the ammeters
+* IN and OUT on their own pins, with their own ammeters
 VI1A VDD  I1A  0
 VI1B VDD  I1B  0
-XS1  I1A I1B O1A O1B VDD  VMID CK1A CK1B CLK VDD VSSI ccp_stage
+VR1I VDD  R1I  0
+VR1O R1O  VMID 0
+XS1  I1A I1B O1A O1B R1I  R1O  CK1A CK1B CLK VDD VSSI ccp_stage
 VO1A O1A VMID 0
 VO1B O1B VMID 0
 VI2A VMID I2A  0
 VI2B VMID I2B  0
-XS2  I2A I2B O2A O2B VMID VOUT CK2A CK2B CLK VDD VSSI ccp_stage
+VR2I VMID R2I  0
+VR2O R2O  VOUT 0
+XS2  I2A I2B O2A O2B R2I  R2O  CK2A CK2B CLK VDD VSSI ccp_stage
 VO2A O2A VOUT 0
 VO2B O2B VOUT 0
 
@@ -53,6 +57,7 @@ CL  VOUT VSSI 50p
 .save v(VMID) v(VOUT) v(VDD) v(VSSI) v(I1A) v(O1A) v(I2A) v(O2A) i(VSUP)
 +     v(CK1A) v(CK1B) v(CK2A) v(CK2B)
 +     i(VI1A) i(VI1B) i(VO1A) i(VO1B) i(VI2A) i(VI2B) i(VO2A) i(VO2B)
++     i(VR1I) i(VR1O) i(VR2I) i(VR2O)
 +     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw) v(xs1.qt)
 +     v(xs2.fa) v(xs2.fb) v(xs2.ra) v(xs2.rb) v(xs2.qa) v(xs2.qb) v(xs2.pw) v(xs2.nw) v(xs2.qt)
 .tran 0.05n 5u
@@ -85,6 +90,26 @@ foreach sw VI1A VI1B VO1A VO1B VI2A VI2B VO2A VO2B
   end
 end
 let reverse_pct = worst
+
+* ------------------------------------------------------------------------------
+* Well charge against packet charge
+* ------------------------------------------------------------------------------
+* Everything that holds the wells is drawn through the replica pins. Each
+* stage's replica charge (both pins, either direction) is set against the
+* forward charge of its input switches.
+let well = 0
+foreach stage 1 2
+  let ir = abs(i(VR{$stage}I)) + abs(i(VR{$stage}O))
+  let ip = i(VI{$stage}A) + i(VI{$stage}B)
+  let ipf = (abs(ip) + ip)/2
+  meas tran qw integ ir from=4u to=5u
+  meas tran qp integ ipf from=4u to=5u
+  let pct = 100*qw/qp
+  if pct > well
+    let well = pct
+  end
+end
+let well_pct = well
 
 * ------------------------------------------------------------------------------
 * Plate edges and crossings on the stage plates
@@ -175,6 +200,6 @@ set out2 = O2A
 .include bench/junctions.inc
 
 print vout_open drift_mv reverse_pct crossing_ns edge_min_ns edge_max_ns
-print ipeak_ma idd_ua vrail_min vdev_max_v fwd_max_v
+print ipeak_ma idd_ua vrail_min vdev_max_v fwd_max_v well_pct
 .endc
 .end
