@@ -100,21 +100,15 @@ XMQPA qa qb OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.
 XMQPB qb qa OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------------------
-* Well junctions
+* Well junctions and wire loads
 * ------------------------------------------------------------------------------
-* The kit's pw2dn diode stalls the transient solver at the first edge, so the
-* p-well to deep n-well junction is carried as its zero-bias capacitance
-* (0.38 fF/um2 over about 400 um2). Its forward bias is held by the bench check.
-CJPW pw nw 150f
-XDNW VSS nw sky130_fd_pr__model__parasitic__diode_ps2dn area=1200 perim=140
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-CWA FA  VSS 20f
-CWB FB  VSS 20f
-* met3 bottom plate over substrate, 4900 um2
-CPA CKA VSS 180f
-CPB CKB VSS 180f
+* The cell is drawn (layout/ccp_stage.tcl) and simulated as extracted, so the
+* elements that stood in for the layout are gone: LVS refuses the ideal
+* capacitors (CJPW pw-nw 150f, CWA/CWB 20f on FA/FB, CPA/CPB 180f on the
+* plates) and the kit's ps2dn diode XDNW (VSS to nw), which Magic extracts
+* only under a photodiode marker. The extracted netlist carries the wells as
+* capacitance and no diode: pw to nw about 120 fF (p-well over deep n-well),
+* nw to VSS about 270 fF (deep n-well to substrate). Forward bias of every
+* junction is held by the stage and pump benches.
 
 .ends ccp_stage

@@ -1,0 +1,513 @@
+# ==============================================================================
+# ccp_stage.tcl  Layout of one cross-coupled doubler stage with its well rails
+# ==============================================================================
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ccp_stage.tcl
+#
+# Coordinates are in um, with the stage axis on x = 0.
+#
+#   y > 0   the twelve flying-capacitor units, A and B interleaved in a
+#           common-centroid 4 x 3 array. Bottom plates (met3) reach the CKA
+#           and CKB buses (met2) in the channels between rows, every unit by
+#           the same tab; top plates (met4) reach the FA and FB straps (met5).
+#   y < 0   left: the 1.8 V replica clock logic on VDD and VSS
+#           middle: the deep n-well. Its upper part is the n-well nw with
+#           every 5 V PMOS, its lower part the isolated p-well pw with every
+#           5 V NMOS. A side left of the axis, B side mirrored to the right.
+#           right: the four 0.5 pF replica capacitors.
+#
+# Every transistor is one kit generator cell with its own guard ring. Each
+# row of devices has a gate channel on one side and a source/drain channel on
+# the other, a met2 track a net; met1 drops from each terminal to its track.
+# A net used in more than one channel has a met3 spine beside its block.
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc centred {x y width height} {
+    set w [expr {$width / 2.0}]
+    set h [expr {$height / 2.0}]
+    box [um [expr {$x - $w}]] [um [expr {$y - $h}]] [um [expr {$x + $w}]] [um [expr {$y + $h}]]
+}
+
+proc hwire {layer x1 x2 y {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.23}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+proc mcon {x y} {
+    centred $x $y 0.17 0.17
+    sky130::mcon_draw
+}
+
+# met1 vertical into a met2 track: met1 is widened along y, met2 along x
+proc via1 {x y} {
+    centred $x $y 0.26 0.26
+    paint via1
+    centred $x $y 0.26 0.36
+    paint m1
+    centred $x $y 0.36 0.26
+    paint m2
+}
+
+# met2 track into a met3 spine, or a met2 bus into a met3 plate or tab
+proc via2 {x y {width 0.28} {height 0.28}} {
+    centred $x $y $width $height
+    paint via2
+    centred $x $y [expr {$width + 0.1}] [expr {$height + 0.1}]
+    paint m2
+    paint m3
+}
+
+proc via3 {x y {width 0.32} {height 0.32}} {
+    centred $x $y $width $height
+    paint via3
+    centred $x $y [expr {$width + 0.1}] [expr {$height + 0.1}]
+    paint m3
+    paint m4
+}
+
+proc via4 {x y {width 1.18} {height 1.18}} {
+    centred $x $y $width $height
+    paint via4
+    centred $x $y [expr {$width + 0.24}] [expr {$height + 0.24}]
+    paint m4
+    paint m5
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+# One subcell for each kind, width and gate side, from the PDK generator, with
+# its guard ring and a met1 pad on the gate contact.
+
+array set channel {}
+
+proc device {kind width side} {
+    global channel
+    set cell ccp_stage_${kind}_w[string map {. p} $width]_$side
+    if {[info exists channel($cell)]} {
+        return $cell
+    }
+    set top    [expr {$side eq "top"}]
+    set length [expr {[string match *g5v0d10v5 $kind] ? 0.5 : 0.15}]
+    set params [dict create w $width l $length m 1 nf 1 guard 1 \
+                    topc $top botc [expr {1 - $top}] viagate 100]
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw \
+        [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
+    select top cell
+    set gate [expr {[string match nfet* $kind] ? "nmos" : "pmos"}]
+    if {[string match *g5v0d10v5 $kind]} {
+        set gate mv$gate
+    }
+    select area $gate
+    set c [select bbox]
+    select clear
+    select top cell
+    select area m1
+    set m [select bbox]
+    select clear
+    set channel($cell) [list {*}$c [lindex $m 1] [lindex $m 3]]
+    return $cell
+}
+
+# Place a device with its channel centred on x and its gate edge on y (the
+# channel's top edge for a gate on top, its bottom edge for one below).
+# Returns the terminal positions: gate pad edge, channel middle, ring side.
+proc place {kind width side x y} {
+    global channel
+    set cell [device $kind $width $side]
+    load ccp_stage -silent
+    lassign $channel($cell) x1 y1 x2 y2 m1low m1high
+    set s 0.005
+    set cx [expr {($x1 + $x2) * $s / 2.0}]
+    set reference [expr {$side eq "top" ? $y2 : $y1}]
+    set ox [expr {$x - $cx}]
+    set oy [expr {$y - $reference * $s}]
+    box [um $ox] [um $oy] [um $ox] [um $oy]
+    getcell $cell child 0 0
+    select clear
+    set middle [expr {$oy + ($y1 + $y2) * $s / 2.0}]
+    set pad [expr {$side eq "top" ? $oy + $m1high * $s : $oy + $m1low * $s}]
+    return [list $pad $middle]
+}
+
+# Terminal offsets from the channel centre: source/drain stripes, ring side
+proc offsets {kind} {
+    if {[string match *g5v0d10v5 $kind]} {
+        return {0.395 1.065}
+    }
+    return {0.22 0.79}
+}
+
+# ------------------------------------------------------------------------------
+# Rows and tracks
+# ------------------------------------------------------------------------------
+# track(BLOCK,CHANNEL,NET) is the y of a met2 track. reach(...) collects the x
+# of its vias, so that each track is drawn from its first via to its last.
+
+array set track {}
+array set reach {}
+
+proc tracks {block chan top names} {
+    global track
+    set y $top
+    foreach net $names {
+        set track($block,$chan,$net) $y
+        set y [expr {$y - 0.8}]
+    }
+}
+
+proc drop {block chan net x y} {
+    global track reach
+    set yt $track($block,$chan,$net)
+    vwire m1 $x $y $yt
+    via1 $x $yt
+    lappend reach($block,$chan,$net) $x
+}
+
+# A transistor in a row: gate side, gate, left and right diffusion, bulk.
+# The gate goes to the gate channel, the rest to the source/drain channel.
+proc transistor {block kind width side x y gate left right bulk} {
+    lassign [place $kind $width $side $x $y] pad middle
+    lassign [offsets $kind] sd ring
+    if {$side eq "top"} {
+        set gchan gate_top
+        set dchan sd_low
+        set gy [expr {$pad - 0.1}]
+    } else {
+        set gchan gate_low
+        set dchan sd_top
+        set gy [expr {$pad + 0.1}]
+    }
+    drop $block $gchan $gate $x $gy
+    drop $block $dchan $left  [expr {$x - $sd}] $middle
+    drop $block $dchan $right [expr {$x + $sd}] $middle
+    mcon [expr {$x - $ring}] $middle
+    drop $block $dchan $bulk  [expr {$x - $ring}] $middle
+}
+
+# Draw every track of a block, out to its spine where it has one
+proc draw_tracks {block spines} {
+    global track reach
+    foreach key [array names track $block,*] {
+        set net [lindex [split $key ,] 2]
+        set xs $reach($key)
+        if {[dict exists $spines $net]} {
+            set xspine [dict get $spines $net]
+            lappend xs $xspine
+            via2 $xspine $track($key)
+        }
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($key)
+    }
+}
+
+proc draw_spines {block spines {extend {}}} {
+    global track
+    dict for {net x} $spines {
+        set ys {}
+        foreach key [array names track $block,*,$net] {
+            lappend ys $track($key)
+        }
+        if {[dict exists $extend $net]} {
+            lappend ys {*}[dict get $extend $net]
+        }
+        vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+            [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.6
+    }
+}
+
+load ccp_stage -silent
+
+# ------------------------------------------------------------------------------
+# Flying capacitors
+# ------------------------------------------------------------------------------
+# Generator unit, 28.4 x 28.4 um: met3 plate +-15.13 x +-14.4 about its
+# centre, top plate contact (met4) from -14.7 to 13.3 in x and +-14 in y.
+
+proc capcell {name size} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+    load ccp_stage -silent
+    return $name
+}
+
+proc putcap {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    select clear
+    load ccp_stage -silent
+}
+
+capcell ccp_stage_cap_flying 28.4
+capcell ccp_stage_cap_replica 15.8
+load ccp_stage -silent
+
+# Columns A B B A in every row: the A and B centroids coincide in x and y,
+# and each column's top plates share one met5 strap that crosses no plate of
+# the other branch. The bottom plates reach their buses by equal tabs, A down
+# and B up, so no bus runs under a plate.
+set columns {-48 -16 16 48}
+set branches {A B B A}
+set plate_h 14.4
+set row_pitch 36.8
+set row0_bottom 4.0
+set tab_w 3.0
+set bus_off 2.0
+set ck_spine 66.0
+set f_spine  69.0
+set fa_join -2.5
+set fb_join 113.0
+set fb_route -8.0
+
+set first_row_y [expr {$row0_bottom + $plate_h}]
+set last_row_y [expr {$first_row_y + 2 * $row_pitch}]
+set cka_ys {}
+set ckb_ys {}
+
+for {set r 0} {$r < 3} {incr r} {
+    set yc [expr {$first_row_y + $r * $row_pitch}]
+    set ybot [expr {$yc - $plate_h}]
+    set ytop [expr {$yc + $plate_h}]
+    set cka [expr {$ybot - $bus_off}]
+    set ckb [expr {$ytop + $bus_off}]
+    lappend cka_ys $cka
+    lappend ckb_ys $ckb
+    foreach x $columns branch $branches {
+        putcap ccp_stage_cap_flying $x $yc
+        if {$branch eq "A"} {
+            rect m3 [expr {$x - $tab_w / 2}] [expr {$ybot + 0.5}] [expr {$x + $tab_w / 2}] [expr {$cka - 0.8}]
+            via2 $x $cka 2.4 0.8
+        } else {
+            rect m3 [expr {$x - $tab_w / 2}] [expr {$ytop - 0.5}] [expr {$x + $tab_w / 2}] [expr {$ckb + 0.8}]
+            via2 $x $ckb 2.4 0.8
+        }
+        via4 $x $yc 2.4 2.0
+    }
+    # CKA bus from the left spine to the last A tab, CKB from the right spine
+    hwire m2 -$ck_spine [expr {[lindex $columns end] + 1.2}] $cka 1.2
+    hwire m2 [expr {[lindex $columns 1] - 1.2}] $ck_spine $ckb 1.2
+}
+
+# CKA and CKB spines (met2), the ports of the plates
+vwire m2 -$ck_spine [expr {[lindex $cka_ys 0] - 0.6}] [expr {[lindex $cka_ys end] + 0.6}] 2.0
+vwire m2  $ck_spine [expr {[lindex $ckb_ys 0] - 0.6}] [expr {[lindex $ckb_ys end] + 0.6}] 2.0
+
+# Top-plate straps: FA columns joined below the array, FB columns above it and
+# brought down the right side, both on met5
+foreach x $columns branch $branches {
+    if {$branch eq "A"} {
+        vwire m5 $x $fa_join [expr {$last_row_y + 1.5}] 3.0
+    } else {
+        vwire m5 $x [expr {$first_row_y - 1.5}] $fb_join 3.0
+    }
+}
+hwire m5 [lindex $columns 0] [lindex $columns end] $fa_join 3.0
+hwire m5 [lindex $columns 1] $f_spine $fb_join 3.0
+vwire m5 $f_spine [expr {$fb_route - 1.5}] $fb_join 3.0
+
+# ------------------------------------------------------------------------------
+# Switches in the deep n-well
+# ------------------------------------------------------------------------------
+# PMOS row on top, gates up; NMOS row below, gates down. A side left of the
+# axis, B side mirrored; the clamp XMC sits at the far left, on the A side.
+
+set hv_pmos_top -19.6
+set hv_nmos_bottom -69.5
+
+tracks hv gate_top -14.0 {FA ra qb FB qa rb}
+tracks hv sd_low   -45.6 {FA OUTA ra qb OUTB FB qa rb nw}
+tracks hv sd_top   -53.2 {FA INA ra qb OUTA FB INB qa rb pw}
+tracks hv gate_low -71.0 {FA ra qb INA FB qa rb}
+
+set p g5v0d10v5
+#                   kind       w    side   x     y               gate left right bulk
+transistor hv pfet_$p 22.5 top    -8.0 $hv_pmos_top    FB  OUTA FA   nw
+transistor hv pfet_$p 1    top    -4.8 $hv_pmos_top    rb  ra   nw   nw
+transistor hv pfet_$p 1    top    -1.6 $hv_pmos_top    qb  OUTA qa   nw
+transistor hv pfet_$p 1    top     1.6 $hv_pmos_top    qa  qb   OUTA nw
+transistor hv pfet_$p 1    top     4.8 $hv_pmos_top    ra  nw   rb   nw
+transistor hv pfet_$p 22.5 top     8.0 $hv_pmos_top    FA  FB   OUTB nw
+
+transistor hv nfet_$p 2    bottom -11.2 $hv_nmos_bottom INA INA OUTA pw
+transistor hv nfet_$p 6.3  bottom -8.0 $hv_nmos_bottom FB  INA  FA   pw
+transistor hv nfet_$p 1    bottom -4.8 $hv_nmos_bottom rb  INA  ra   pw
+transistor hv nfet_$p 1    bottom -1.6 $hv_nmos_bottom qb  pw   qa   pw
+transistor hv nfet_$p 1    bottom  1.6 $hv_nmos_bottom qa  qb   pw   pw
+transistor hv nfet_$p 1    bottom  4.8 $hv_nmos_bottom ra  rb   INA  pw
+transistor hv nfet_$p 6.3  bottom  8.0 $hv_nmos_bottom FA  FB   INB  pw
+
+# Deep n-well with its n-well ring, and the n-well of the PMOS row joined to it
+set dnw {-16.0 -78.0 16.0 -12.0}
+box [um [lindex $dnw 0]] [um [lindex $dnw 1]] [um [lindex $dnw 2]] [um [lindex $dnw 3]]
+sky130::mvdeep_nwell_draw
+rect nwell -16.5 -44.5 16.5 -12.5
+
+# the ring is tied to nw at the nw track
+set ring_x [expr {[lindex $dnw 0] - 0.03}]
+mcon $ring_x $track(hv,sd_low,nw)
+via1 $ring_x $track(hv,sd_low,nw)
+lappend reach(hv,sd_low,nw) $ring_x
+
+# ra and qb move together, and so do rb and qa: the two pairs are kept apart
+set hv_spines [dict create FA -18.0 INA -19.2 OUTA -20.4 \
+                   FB 18.0 INB 19.2 OUTB 20.4 ra 22.0 qb 23.6 qa 26.8 rb 28.4]
+draw_tracks hv $hv_spines
+
+# ------------------------------------------------------------------------------
+# Replica capacitors
+# ------------------------------------------------------------------------------
+# Top plates (met4) on the ra rb qa qb spines, bottom plates (met3) on the
+# RXB RX RY RYB lines to their right, which run down to the buses from the
+# replica logic.
+
+set rcap_x 40.5
+set bottom_lines [dict create RXB 52.0 RY 53.6 RX 56.0 RYB 57.6]
+set bus_y [dict create RXB -88.0 RY -89.6 RX -93.0 RYB -94.6]
+set replica_caps {ra RXB -21.0 qa RX -40.0 qb RY -59.0 rb RYB -78.0}
+set extend [dict create]
+foreach {top bottom y} $replica_caps {
+    putcap ccp_stage_cap_replica $rcap_x $y
+    set xs [dict get $hv_spines $top]
+    via3 $xs $y
+    hwire m4 $xs [expr {$rcap_x - 6.0}] $y 1.0
+    dict lappend extend $top $y
+    # bottom plate tab to the right, then met2 to its line
+    rect m3 [expr {$rcap_x + 8.5}] [expr {$y - 0.6}] [expr {$rcap_x + 10.6}] [expr {$y + 0.6}]
+    set xl [dict get $bottom_lines $bottom]
+    via2 [expr {$rcap_x + 10.0}] $y 0.6 0.6
+    via2 $xl $y 0.6 0.6
+    hwire m2 [expr {$rcap_x + 10.0}] $xl $y 0.7
+    vwire m3 $xl [dict get $bus_y $bottom] [expr {$y + 0.35}] 0.6
+}
+dict lappend extend FA $fa_join
+dict lappend extend FB $fb_route
+draw_spines hv $hv_spines $extend
+
+# FA from the join below the array, FB from the right spine, down to met3
+hwire m5 $f_spine [dict get $hv_spines FB] $fb_route 3.0
+foreach net {FA FB} y [list $fa_join $fb_route] {
+    set xs [dict get $hv_spines $net]
+    via4 $xs $y 1.6 1.6
+    via3 $xs $y 1.2 1.2
+}
+
+# ------------------------------------------------------------------------------
+# Replica clock logic, 1.8 V
+# ------------------------------------------------------------------------------
+
+set lv_pmos_top -19.6
+set lv_nmos_bottom -39.6
+
+# as in the deep n-well, nets in antiphase are never neighbours
+tracks lv gate_top -14.0 {CLK rckb RX EN rck RY}
+tracks lv sd_low   -23.6 {rck VDD rckb rxmid RX RYB rymid RY RXB}
+tracks lv sd_top   -31.2 {rck rnand rckb RX RYB VSS RY RXB}
+tracks lv gate_low -40.8 {CLK rckb RX EN rck RY}
+
+foreach {x w gate left right} {
+    -60.0 0.84 CLK  rck   VDD
+    -57.6 0.84 EN   rck   VDD
+    -55.2 0.84 rck  rckb  VDD
+    -52.8 1.68 rck  rxmid VDD
+    -50.4 1.68 RY   RX    rxmid
+    -48.0 1.68 rckb rymid VDD
+    -45.6 1.68 RX   RY    rymid
+    -43.2 0.84 RX   RXB   VDD
+    -40.8 0.84 RY   RYB   VDD
+} {
+    transistor lv pfet_01v8 $w top $x $lv_pmos_top $gate $left $right VDD
+}
+foreach {x w gate left right} {
+    -60.0 0.84 CLK  rck   rnand
+    -57.6 0.84 EN   rnand VSS
+    -55.2 0.42 rck  rckb  VSS
+    -52.8 0.42 rck  RX    VSS
+    -50.4 0.42 RY   RX    VSS
+    -48.0 0.42 rckb RY    VSS
+    -45.6 0.42 RX   RY    VSS
+    -43.2 0.42 RX   RXB   VSS
+    -40.8 0.42 RY   RYB   VSS
+} {
+    transistor lv nfet_01v8 $w bottom $x $lv_nmos_bottom $gate $left $right VSS
+}
+rect nwell -61.3 -23.0 -39.5 -18.3
+
+set lv_spines [dict create CLK -38.4 rck -36.8 EN -35.2 rckb -33.6 \
+                   RXB -32.0 RY -30.4 RX -28.0 RYB -26.4]
+draw_tracks lv $lv_spines
+set extend [dict create]
+foreach net {RXB RX RY RYB} {
+    dict lappend extend $net [dict get $bus_y $net]
+}
+draw_spines lv $lv_spines $extend
+
+# buses from the replica logic to the bottom-plate lines
+foreach net {RXB RX RY RYB} {
+    set y [dict get $bus_y $net]
+    set x1 [dict get $lv_spines $net]
+    set x2 [dict get $bottom_lines $net]
+    via2 $x1 $y
+    via2 $x2 $y
+    hwire m2 $x1 $x2 $y 0.5
+}
+
+# ------------------------------------------------------------------------------
+# Ports and probed nets
+# ------------------------------------------------------------------------------
+
+proc spine_pin {name x y} {
+    pin $name m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc track_pin {name x y} {
+    pin $name m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+foreach {name net chan} {INA INA sd_top INB INB sd_top OUTA OUTA sd_top
+                         OUTB OUTB sd_low fa FA sd_top fb FB sd_top
+                         ra ra sd_top rb rb sd_top qa qa sd_top qb qb sd_top} {
+    spine_pin $name [dict get $hv_spines $net] $track(hv,$chan,$net)
+}
+track_pin nw  [lindex $reach(hv,sd_low,nw) 0] $track(hv,sd_low,nw)
+track_pin pw  [lindex $reach(hv,sd_top,pw) 0] $track(hv,sd_top,pw)
+track_pin VDD [lindex $reach(lv,sd_low,VDD) 0] $track(lv,sd_low,VDD)
+track_pin VSS [lindex $reach(lv,sd_top,VSS) 0] $track(lv,sd_top,VSS)
+spine_pin CLK [dict get $lv_spines CLK] $track(lv,gate_top,CLK)
+spine_pin EN  [dict get $lv_spines EN]  $track(lv,gate_top,EN)
+pin CKA m2 [expr {-$ck_spine - 0.5}] 50.0 [expr {-$ck_spine + 0.5}] 51.0
+pin CKB m2 [expr {$ck_spine - 0.5}] 50.0 [expr {$ck_spine + 0.5}] 51.0
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+file mkdir build/layout
+gds write build/layout/ccp_stage.gds
+quit -noprompt

@@ -92,14 +92,15 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 
 ## 4. Layout
 
-One cell is drawn so far. The table below gives its size, from `signoff run signoff/ccp_clkgen.toml`
+Two cells are drawn so far. The table below gives their sizes, from `signoff run signoff/NAME.toml`
 on this machine (zero DRC errors in the KLayout deck and Magic's full rules, LVS match). The
-whole-circuit benches simulate it as extracted, capacitance only. The stages and plate drivers
-are still simulated as schematics with estimated wire loads.
+whole-circuit benches simulate them as extracted, capacitance only. The plate drivers are still
+simulated as schematics with estimated wire loads.
 
 | Cell | Size | Area | Row of its own configuration |
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
+| ccp_stage | 137.5 x 209.4 um | 28,792 um2 | largest junction forward bias at most 0.4 V (0.159 V at tt, extracted, stage 1 open loop at 20 uA) |
 
 ## 5. Use
 
