@@ -335,8 +335,11 @@ vwire m5 $f_spine [expr {$fb_route - 1.5}] $fb_join 3.0
 # Switches in the deep n-well
 # ------------------------------------------------------------------------------
 # PMOS row on top, gates up; NMOS row below, gates down. A side left of the
-# axis, B side mirrored; the clamp XMC sits at the far left, on the A side.
+# switch axis x = hx, B side mirrored; the clamp XMC sits at the far left, on
+# the A side. The axis is right of the stage axis to leave room for the
+# replica capacitors beside the replica logic.
 
+set hx 36.0
 set hv_pmos_top -19.6
 set hv_nmos_bottom -69.5
 
@@ -346,27 +349,34 @@ tracks hv sd_top   -53.2 {FA INA ra qb OUTA FB INB qa rb pw}
 tracks hv gate_low -71.0 {FA ra qb INA FB qa rb}
 
 set p g5v0d10v5
-#                   kind       w    side   x     y               gate left right bulk
-transistor hv pfet_$p 22.5 top    -8.0 $hv_pmos_top    FB  OUTA FA   nw
-transistor hv pfet_$p 1    top    -4.8 $hv_pmos_top    rb  ra   nw   nw
-transistor hv pfet_$p 1    top    -1.6 $hv_pmos_top    qb  OUTA qa   nw
-transistor hv pfet_$p 1    top     1.6 $hv_pmos_top    qa  qb   OUTA nw
-transistor hv pfet_$p 1    top     4.8 $hv_pmos_top    ra  nw   rb   nw
-transistor hv pfet_$p 22.5 top     8.0 $hv_pmos_top    FA  FB   OUTB nw
-
-transistor hv nfet_$p 2    bottom -11.2 $hv_nmos_bottom INA INA OUTA pw
-transistor hv nfet_$p 6.3  bottom -8.0 $hv_nmos_bottom FB  INA  FA   pw
-transistor hv nfet_$p 1    bottom -4.8 $hv_nmos_bottom rb  INA  ra   pw
-transistor hv nfet_$p 1    bottom -1.6 $hv_nmos_bottom qb  pw   qa   pw
-transistor hv nfet_$p 1    bottom  1.6 $hv_nmos_bottom qa  qb   pw   pw
-transistor hv nfet_$p 1    bottom  4.8 $hv_nmos_bottom ra  rb   INA  pw
-transistor hv nfet_$p 6.3  bottom  8.0 $hv_nmos_bottom FA  FB   INB  pw
+# x from the switch axis, width, gate, left and right diffusion
+foreach {x w gate left right} {
+    -8.0 22.5 FB  OUTA FA
+    -4.8 1    rb  ra   nw
+    -1.6 1    qb  OUTA qa
+     1.6 1    qa  qb   OUTA
+     4.8 1    ra  nw   rb
+     8.0 22.5 FA  FB   OUTB
+} {
+    transistor hv pfet_$p $w top [expr {$hx + $x}] $hv_pmos_top $gate $left $right nw
+}
+foreach {x w gate left right} {
+    -11.2 2   INA INA  OUTA
+     -8.0 6.3 FB  INA  FA
+     -4.8 1   rb  INA  ra
+     -1.6 1   qb  pw   qa
+      1.6 1   qa  qb   pw
+      4.8 1   ra  rb   INA
+      8.0 6.3 FA  FB   INB
+} {
+    transistor hv nfet_$p $w bottom [expr {$hx + $x}] $hv_nmos_bottom $gate $left $right pw
+}
 
 # Deep n-well with its n-well ring, and the n-well of the PMOS row joined to it
-set dnw {-16.0 -78.0 16.0 -12.0}
+set dnw [list [expr {$hx - 16.0}] -78.0 [expr {$hx + 16.0}] -12.0]
 box [um [lindex $dnw 0]] [um [lindex $dnw 1]] [um [lindex $dnw 2]] [um [lindex $dnw 3]]
 sky130::mvdeep_nwell_draw
-rect nwell -16.5 -44.5 16.5 -12.5
+rect nwell [expr {$hx - 16.5}] -44.5 [expr {$hx + 16.5}] -12.5
 
 # the ring is tied to nw at the nw track
 set ring_x [expr {[lindex $dnw 0] - 0.03}]
@@ -375,35 +385,60 @@ via1 $ring_x $track(hv,sd_low,nw)
 lappend reach(hv,sd_low,nw) $ring_x
 
 # ra and qb move together, and so do rb and qa: the two pairs are kept apart
-set hv_spines [dict create FA -18.0 INA -19.2 OUTA -20.4 \
-                   FB 18.0 INB 19.2 OUTB 20.4 ra 22.0 qb 23.6 qa 26.8 rb 28.4]
+set hv_spines [dict create]
+foreach {net x} {FA -18.0 INA -19.2 OUTA -20.4 ra -22.0 qb -23.6 qa -26.8 rb -28.4
+                 FB 18.0 INB 19.2 OUTB 20.4} {
+    dict set hv_spines $net [expr {$hx + $x}]
+}
 draw_tracks hv $hv_spines
 
 # ------------------------------------------------------------------------------
 # Replica capacitors
 # ------------------------------------------------------------------------------
-# Top plates (met4) on the ra rb qa qb spines, bottom plates (met3) on the
-# RXB RX RY RYB lines to their right, which run down to the buses from the
-# replica logic.
+# Two by two between the replica logic and the switches. Top plates reach
+# their spines on met5: the right column straight across, the left column
+# around the outside of the pair (ra above it, rb below it), so that no strap
+# crosses another replica capacitor. Bottom plates reach the replica logic's
+# spines on met2.
 
-set rcap_x 40.5
-set bottom_lines [dict create RXB 52.0 RY 53.6 RX 56.0 RYB 57.6]
-set bus_y [dict create RXB -88.0 RY -89.6 RX -93.0 RYB -94.6]
-set replica_caps {ra RXB -21.0 qa RX -40.0 qb RY -59.0 rb RYB -78.0}
+set rcap_x {-21.5 -2.5}
+set rcap_y {-21.0 -41.0}
 set extend [dict create]
-foreach {top bottom y} $replica_caps {
-    putcap ccp_stage_cap_replica $rcap_x $y
+foreach {col row top bottom dy} {
+    0 0 ra RXB  5.5
+    1 0 qb RY   0.0
+    0 1 rb RYB -5.5
+    1 1 qa RX   0.0
+} {
+    set x [lindex $rcap_x $col]
+    set y [lindex $rcap_y $row]
+    putcap ccp_stage_cap_replica $x $y
+    # top plate
     set xs [dict get $hv_spines $top]
-    via3 $xs $y
-    hwire m4 $xs [expr {$rcap_x - 6.0}] $y 1.0
-    dict lappend extend $top $y
-    # bottom plate tab to the right, then met2 to its line
-    rect m3 [expr {$rcap_x + 8.5}] [expr {$y - 0.6}] [expr {$rcap_x + 10.6}] [expr {$y + 0.6}]
-    set xl [dict get $bottom_lines $bottom]
-    via2 [expr {$rcap_x + 10.0}] $y 0.6 0.6
-    via2 $xl $y 0.6 0.6
-    hwire m2 [expr {$rcap_x + 10.0}] $xl $y 0.7
-    vwire m3 $xl [dict get $bus_y $bottom] [expr {$y + 0.35}] 0.6
+    set yv [expr {$y + $dy}]
+    via4 $x $yv
+    if {$col == 0} {
+        set ys [expr {$y + ($dy > 0 ? 10.4 : -11.4)}]
+        vwire m5 $x [expr {$yv - 0.8 * ($ys > $yv ? 1 : -1)}] $ys 1.6
+    } else {
+        set ys $yv
+    }
+    via4 $xs $ys
+    via3 $xs $ys 0.8 0.8
+    hwire m5 $x $xs $ys 1.6
+    dict lappend extend $top $ys
+    # bottom plate: left edge in the left column, lower edge in the right one
+    if {$col == 0} {
+        set xv [expr {$x - 9.1}]
+        set yv $y
+        rect m3 [expr {$x - 9.5}] [expr {$y - 0.6}] [expr {$x - 8.6}] [expr {$y + 0.6}]
+    } else {
+        set xv [expr {$x - 4.0}]
+        set yv [expr {$y - 9.2}]
+        rect m3 [expr {$xv - 0.8}] [expr {$y - 7.6}] [expr {$xv + 0.8}] [expr {$yv - 0.6}]
+    }
+    via2 $xv $yv 0.6 0.6
+    dict set plate $bottom [list $xv $yv]
 }
 dict lappend extend FA $fa_join
 dict lappend extend FB $fb_route
@@ -431,51 +466,47 @@ tracks lv sd_top   -31.2 {rck rnand rckb RX RYB VSS RY RXB}
 tracks lv gate_low -40.8 {CLK rckb RX EN rck RY}
 
 foreach {x w gate left right} {
-    -60.0 0.84 CLK  rck   VDD
-    -57.6 0.84 EN   rck   VDD
-    -55.2 0.84 rck  rckb  VDD
-    -52.8 1.68 rck  rxmid VDD
-    -50.4 1.68 RY   RX    rxmid
-    -48.0 1.68 rckb rymid VDD
-    -45.6 1.68 RX   RY    rymid
-    -43.2 0.84 RX   RXB   VDD
-    -40.8 0.84 RY   RYB   VDD
+    -65.5 0.84 CLK  rck   VDD
+    -63.1 0.84 EN   rck   VDD
+    -60.7 0.84 rck  rckb  VDD
+    -58.3 1.68 rck  rxmid VDD
+    -55.9 1.68 RY   RX    rxmid
+    -53.5 1.68 rckb rymid VDD
+    -51.1 1.68 RX   RY    rymid
+    -48.7 0.84 RX   RXB   VDD
+    -46.3 0.84 RY   RYB   VDD
 } {
     transistor lv pfet_01v8 $w top $x $lv_pmos_top $gate $left $right VDD
 }
 foreach {x w gate left right} {
-    -60.0 0.84 CLK  rck   rnand
-    -57.6 0.84 EN   rnand VSS
-    -55.2 0.42 rck  rckb  VSS
-    -52.8 0.42 rck  RX    VSS
-    -50.4 0.42 RY   RX    VSS
-    -48.0 0.42 rckb RY    VSS
-    -45.6 0.42 RX   RY    VSS
-    -43.2 0.42 RX   RXB   VSS
-    -40.8 0.42 RY   RYB   VSS
+    -65.5 0.84 CLK  rck   rnand
+    -63.1 0.84 EN   rnand VSS
+    -60.7 0.42 rck  rckb  VSS
+    -58.3 0.42 rck  RX    VSS
+    -55.9 0.42 RY   RX    VSS
+    -53.5 0.42 rckb RY    VSS
+    -51.1 0.42 RX   RY    VSS
+    -48.7 0.42 RX   RXB   VSS
+    -46.3 0.42 RY   RYB   VSS
 } {
     transistor lv nfet_01v8 $w bottom $x $lv_nmos_bottom $gate $left $right VSS
 }
-rect nwell -61.3 -23.0 -39.5 -18.3
+rect nwell -66.8 -23.0 -45.0 -18.3
 
-set lv_spines [dict create CLK -38.4 rck -36.8 EN -35.2 rckb -33.6 \
-                   RXB -32.0 RY -30.4 RX -28.0 RYB -26.4]
+set lv_spines [dict create CLK -44.0 rck -42.4 EN -40.8 rckb -39.2 \
+                   RXB -37.6 RY -36.0 RX -33.6 RYB -32.0]
 draw_tracks lv $lv_spines
+
+# bottom plates of the replica capacitors, on met2 from the spines
 set extend [dict create]
-foreach net {RXB RX RY RYB} {
-    dict lappend extend $net [dict get $bus_y $net]
+dict for {net at} $plate {
+    lassign $at xv yv
+    set xs [dict get $lv_spines $net]
+    via2 $xs $yv
+    hwire m2 $xs $xv $yv 0.7
+    dict lappend extend $net $yv
 }
 draw_spines lv $lv_spines $extend
-
-# buses from the replica logic to the bottom-plate lines
-foreach net {RXB RX RY RYB} {
-    set y [dict get $bus_y $net]
-    set x1 [dict get $lv_spines $net]
-    set x2 [dict get $bottom_lines $net]
-    via2 $x1 $y
-    via2 $x2 $y
-    hwire m2 $x1 $x2 $y 0.5
-}
 
 # ------------------------------------------------------------------------------
 # Ports and probed nets

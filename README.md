@@ -100,7 +100,7 @@ simulated as schematics with estimated wire loads.
 | Cell | Size | Area | Row of its own configuration |
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
-| ccp_stage | 137.5 x 209.4 um | 28,792 um2 | largest junction forward bias at most 0.4 V (0.159 V at tt, extracted, stage 1 open loop at 20 uA) |
+| ccp_stage | 137.5 x 193.05 um | 26,544 um2 | largest junction forward bias at most 0.4 V (0.154 V at tt, extracted, stage 1 open loop at 20 uA) |
 
 ## 5. Use
 
