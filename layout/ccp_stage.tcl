@@ -6,15 +6,16 @@
 #
 # Coordinates are in um, with the stage axis on x = 0.
 #
-#   y > 0   the twelve flying-capacitor units, A and B interleaved in a
-#           common-centroid 4 x 3 array. Bottom plates (met3) reach the CKA
-#           and CKB buses (met2) in the channels between rows, every unit by
-#           the same tab; top plates (met4) reach the FA and FB straps (met5).
+#   y > 0   the twelve flying-capacitor units in a common-centroid 4 x 3
+#           array, columns A B B A. Bottom plates (met3) reach the CKA and CKB
+#           buses (met2) in the channels between rows, every unit by the same
+#           tab; top plates (met4) reach one met5 strap a column.
 #   y < 0   left: the 1.8 V replica clock logic on VDD and VSS
-#           middle: the deep n-well. Its upper part is the n-well nw with
-#           every 5 V PMOS, its lower part the isolated p-well pw with every
-#           5 V NMOS. A side left of the axis, B side mirrored to the right.
-#           right: the four 0.5 pF replica capacitors.
+#           middle: the four 0.5 pF replica capacitors, two by two
+#           right: the deep n-well, on the switch axis x = 36. Its upper part
+#           is the n-well nw with every 5 V PMOS, its lower part the isolated
+#           p-well pw with every 5 V NMOS. A side left of the switch axis, B
+#           side mirrored to the right.
 #
 # Every transistor is one kit generator cell with its own guard ring. Each
 # row of devices has a gate channel on one side and a source/drain channel on
