@@ -16,7 +16,6 @@ ccp stage bench: one doubler stage open loop at 20 uA, junction forward bias
 * Supplies and stimulus
 * ------------------------------------------------------------------------------
 VSUP  vdd  0 {vdd}
-VEN   en   0 {vdd}
 VCLKS clks 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 XBC   clks 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -34,7 +33,7 @@ XB2   p2s  0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 XDA  p1 cka vdd 0 ccp_clkbuf
 XDB  p2 ckb vdd 0 ccp_clkbuf
 
-XS1  vdd vdd out out cka ckb clk en vdd 0 ccp_stage
+XS1  vdd vdd out out vdd out cka ckb clk vdd 0 ccp_stage
 
 IL   out 0 20u
 CL   out 0 50p
@@ -42,7 +41,8 @@ CL   out 0 50p
 * Started near the open-loop level, wells on their rails (as in pump.sp)
 .ic v(out)={2*vdd-0.15} v(xs1.pw)={vdd-0.15} v(xs1.nw)={2*vdd}
 .save v(vdd) v(out) v(cka) v(ckb)
-+     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw)
++     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.qt)
++     v(xs1.pw) v(xs1.nw)
 .tran 0.05n 3u
 
 .control
@@ -61,10 +61,12 @@ end
 * ------------------------------------------------------------------------------
 * Junctions
 * ------------------------------------------------------------------------------
-* Every n+ region of the stage's 5 V devices lies in pw and every p+ region
-* in nw, so each junction is one of these differences (anode minus cathode):
-* pw over each n+ node and port, each p+ node and port over nw, pw over nw,
-* and the substrate over the deep n-well. The window starts after 1 us.
+* Every n+ region of the stage's 5 V devices but the clamp's lies in pw, and
+* every p+ region in nw, so each junction is one of these differences (anode
+* minus cathode): pw over each n+ node and port, each p+ node and port over
+* nw, pw over nw, and the substrate over the deep n-well. The clamp's n+
+* regions (IN and OUT) lie in the substrate and stay reverse biased. The
+* window starts after 1 us.
 let fwd = -10
 let failures = 0
 foreach node fa fb ra rb qa qb
@@ -88,8 +90,9 @@ foreach node fa fb ra rb qa qb
   end
 end
 
-* ports: IN (vdd) and OUT against pw, OUT against nw, the wells, the substrate
-let ports = vector(5)
+* ports: IN (vdd) and OUT against pw, OUT against nw, the wells, the
+* substrate, and qt against nw
+let ports = vector(6)
 let dv = v(xs1.pw) - v(vdd)
 let peak = -100
 meas tran peak max dv from=1u to=3u
@@ -110,6 +113,10 @@ let dv = 0 - v(xs1.nw)
 let peak = -100
 meas tran peak max dv from=1u to=3u
 let ports[4] = peak
+let dv = v(xs1.qt) - v(xs1.nw)
+let peak = -100
+meas tran peak max dv from=1u to=3u
+let ports[5] = peak
 if vecmin(ports) < -99
   let failures = failures + 1
 end

@@ -14,8 +14,9 @@
 #           middle: the four 0.5 pF replica capacitors, two by two
 #           right: the deep n-well, on the switch axis x = 36. Its upper part
 #           is the n-well nw with every 5 V PMOS, its lower part the isolated
-#           p-well pw with every 5 V NMOS. A side left of the switch axis, B
-#           side mirrored to the right.
+#           p-well pw with every other 5 V NMOS. A side left of the switch
+#           axis, B side mirrored to the right.
+#           below the replica capacitors: the start-up clamp in the substrate
 #
 # Every transistor is one kit generator cell with its own guard ring. Each
 # row of devices has a gate channel on one side and a source/drain channel on
@@ -336,45 +337,49 @@ vwire m5 $f_spine [expr {$fb_route - 1.5}] $fb_join 3.0
 # Switches in the deep n-well
 # ------------------------------------------------------------------------------
 # PMOS row on top, gates up; NMOS row below, gates down. A side left of the
-# switch axis x = hx, B side mirrored; the clamp XMC sits at the far left, on
-# the A side. The axis is right of the stage axis to leave room for the
-# replica capacitors beside the replica logic.
+# switch axis x = hx, B side mirrored; the selector pair of the p-well rail
+# sits at the ends of the PMOS row. The axis is right of the stage axis to
+# leave room for the replica capacitors beside the replica logic.
 
 set hx 36.0
 set hv_pmos_top -19.6
-set hv_nmos_bottom -69.5
+set hv_nmos_bottom -71.9
 
-tracks hv gate_top -14.0 {FA ra qb FB qa rb}
-tracks hv sd_low   -45.6 {FA OUTA ra qb OUTB FB qa rb nw}
-tracks hv sd_top   -53.2 {FA INA ra qb OUTA FB INB qa rb pw}
-tracks hv gate_low -71.0 {FA ra qb INA FB qa rb}
+tracks hv gate_top -12.4 {INR OUTR FA ra qb FB qa rb}
+tracks hv sd_low   -45.6 {FA OUTA ra qb OUTB FB qa rb qt INR OUTR nw}
+tracks hv sd_top   -55.6 {FA INA ra qb INR FB INB qa rb pw}
+
+# the empty slot keeps qb and FB apart
+tracks hv gate_low -73.4 {FA ra qb}
+tracks hv gate_low -76.6 {FB qa rb}
 
 set p g5v0d10v5
 # x from the switch axis, width, gate, left and right diffusion
 foreach {x w gate left right} {
-    -8.0 22.5 FB  OUTA FA
-    -4.8 1    rb  ra   nw
-    -1.6 1    qb  OUTA qa
-     1.6 1    qa  qb   OUTA
-     4.8 1    ra  nw   rb
-     8.0 22.5 FA  FB   OUTB
+   -11.2 1    OUTR INR  qt
+    -8.0 22.5 FB   OUTA FA
+    -4.8 1    rb   ra   nw
+    -1.6 1    qb   qt   qa
+     1.6 1    qa   qb   qt
+     4.8 1    ra   nw   rb
+     8.0 22.5 FA   FB   OUTB
+    11.2 1    INR  qt   OUTR
 } {
     transistor hv pfet_$p $w top [expr {$hx + $x}] $hv_pmos_top $gate $left $right nw
 }
 foreach {x w gate left right} {
-    -11.2 2   INA INA  OUTA
      -8.0 6.3 FB  INA  FA
-     -4.8 1   rb  INA  ra
+     -4.8 1   rb  INR  ra
      -1.6 1   qb  pw   qa
       1.6 1   qa  qb   pw
-      4.8 1   ra  rb   INA
+      4.8 1   ra  rb   INR
       8.0 6.3 FA  FB   INB
 } {
     transistor hv nfet_$p $w bottom [expr {$hx + $x}] $hv_nmos_bottom $gate $left $right pw
 }
 
 # Deep n-well with its n-well ring, and the n-well of the PMOS row joined to it
-set dnw [list [expr {$hx - 16.0}] -78.0 [expr {$hx + 16.0}] -12.0]
+set dnw [list [expr {$hx - 16.0}] -80.4 [expr {$hx + 16.0}] -12.0]
 box [um [lindex $dnw 0]] [um [lindex $dnw 1]] [um [lindex $dnw 2]] [um [lindex $dnw 3]]
 sky130::mvdeep_nwell_draw
 rect nwell [expr {$hx - 16.5}] -44.5 [expr {$hx + 16.5}] -12.5
@@ -388,10 +393,26 @@ lappend reach(hv,sd_low,nw) $ring_x
 # ra and qb move together, and so do rb and qa: the two pairs are kept apart
 set hv_spines [dict create]
 foreach {net x} {FA -18.0 INA -19.2 OUTA -20.4 ra -22.0 qb -23.6 qa -26.8 rb -28.4
-                 FB 18.0 INB 19.2 OUTB 20.4} {
+                 FB 18.0 INB 19.2 OUTB 20.4 INR 21.6 OUTR 22.8} {
     dict set hv_spines $net [expr {$hx + $x}]
 }
 draw_tracks hv $hv_spines
+
+# ------------------------------------------------------------------------------
+# Start-up clamp
+# ------------------------------------------------------------------------------
+# XMC has its body on VSS, so it sits in the substrate below the replica
+# capacitors, outside the deep n-well, with its own ring. Its tracks reach the
+# INA and OUTA spines left of the switches and a VSS spine beside the replica
+# logic.
+
+set mc_x 3.0
+tracks mc sd_top   -64.4 {INA OUTA VSS}
+tracks mc gate_low -81.2 {INA}
+transistor mc nfet_g5v0d10v5 10 bottom $mc_x -78.5 INA INA OUTA VSS
+set vss_spine -45.2
+draw_tracks mc [dict create INA [dict get $hv_spines INA] OUTA [dict get $hv_spines OUTA] \
+                    VSS $vss_spine]
 
 # ------------------------------------------------------------------------------
 # Replica capacitors
@@ -443,6 +464,8 @@ foreach {col row top bottom dy} {
 }
 dict lappend extend FA $fa_join
 dict lappend extend FB $fb_route
+dict lappend extend INA $track(mc,sd_top,INA) $track(mc,gate_low,INA)
+dict lappend extend OUTA $track(mc,sd_top,OUTA)
 draw_spines hv $hv_spines $extend
 
 # FA from the join below the array, FB from the right spine, down to met3
@@ -460,15 +483,18 @@ foreach net {FA FB} y [list $fa_join $fb_route] {
 set lv_pmos_top -19.6
 set lv_nmos_bottom -39.6
 
-# as in the deep n-well, nets in antiphase are never neighbours
-tracks lv gate_top -14.0 {CLK rckb RX EN rck RY}
+# as in the deep n-well, nets in antiphase are never neighbours: an empty slot
+# keeps RX and rck apart, and another rck and rckb
+tracks lv gate_top -14.0 {CLK rckb RX}
+tracks lv gate_top -17.2 {rck RY}
 tracks lv sd_low   -23.6 {rck VDD rckb rxmid RX RYB rymid RY RXB}
-tracks lv sd_top   -31.2 {rck rnand rckb RX RYB VSS RY RXB}
-tracks lv gate_low -40.8 {CLK rckb RX EN rck RY}
+tracks lv sd_top   -31.2 {rck}
+tracks lv sd_top   -32.8 {rckb RX RYB VSS RY RXB}
+tracks lv gate_low -40.8 {CLK rckb RX}
+tracks lv gate_low -44.0 {rck RY}
 
 foreach {x w gate left right} {
     -65.5 0.84 CLK  rck   VDD
-    -63.1 0.84 EN   rck   VDD
     -60.7 0.84 rck  rckb  VDD
     -58.3 1.68 rck  rxmid VDD
     -55.9 1.68 RY   RX    rxmid
@@ -480,8 +506,7 @@ foreach {x w gate left right} {
     transistor lv pfet_01v8 $w top $x $lv_pmos_top $gate $left $right VDD
 }
 foreach {x w gate left right} {
-    -65.5 0.84 CLK  rck   rnand
-    -63.1 0.84 EN   rnand VSS
+    -65.5 0.42 CLK  rck   VSS
     -60.7 0.42 rck  rckb  VSS
     -58.3 0.42 rck  RX    VSS
     -55.9 0.42 RY   RX    VSS
@@ -494,8 +519,8 @@ foreach {x w gate left right} {
 }
 rect nwell -66.8 -23.0 -45.0 -18.3
 
-set lv_spines [dict create CLK -44.0 rck -42.4 EN -40.8 rckb -39.2 \
-                   RXB -37.6 RY -36.0 RX -33.6 RYB -32.0]
+set lv_spines [dict create CLK -44.0 rck -42.4 rckb -39.2 \
+                   RXB -37.6 RY -36.0 RX -33.6 RYB -32.0 VSS $vss_spine]
 draw_tracks lv $lv_spines
 
 # bottom plates of the replica capacitors, on met2 from the spines
@@ -507,6 +532,7 @@ dict for {net at} $plate {
     hwire m2 $xs $xv $yv 0.7
     dict lappend extend $net $yv
 }
+dict lappend extend VSS $track(mc,sd_top,VSS)
 draw_spines lv $lv_spines $extend
 
 # ------------------------------------------------------------------------------
@@ -521,17 +547,18 @@ proc track_pin {name x y} {
     pin $name m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-foreach {name net chan} {INA INA sd_top INB INB sd_top OUTA OUTA sd_top
-                         OUTB OUTB sd_low fa FA sd_top fb FB sd_top
+foreach {name net chan} {INA INA sd_top INB INB sd_top OUTA OUTA sd_low
+                         OUTB OUTB sd_low INR INR sd_top OUTR OUTR sd_low
+                         fa FA sd_top fb FB sd_top
                          ra ra sd_top rb rb sd_top qa qa sd_top qb qb sd_top} {
     spine_pin $name [dict get $hv_spines $net] $track(hv,$chan,$net)
 }
 track_pin nw  [lindex $reach(hv,sd_low,nw) 0] $track(hv,sd_low,nw)
 track_pin pw  [lindex $reach(hv,sd_top,pw) 0] $track(hv,sd_top,pw)
+track_pin qt  [lindex $reach(hv,sd_low,qt) 0] $track(hv,sd_low,qt)
 track_pin VDD [lindex $reach(lv,sd_low,VDD) 0] $track(lv,sd_low,VDD)
 track_pin VSS [lindex $reach(lv,sd_top,VSS) 0] $track(lv,sd_top,VSS)
 spine_pin CLK [dict get $lv_spines CLK] $track(lv,gate_top,CLK)
-spine_pin EN  [dict get $lv_spines EN]  $track(lv,gate_top,EN)
 pin CKA m2 [expr {-$ck_spine - 0.5}] 50.0 [expr {-$ck_spine + 0.5}] 51.0
 pin CKB m2 [expr {$ck_spine - 0.5}] 50.0 [expr {$ck_spine + 0.5}] 51.0
 

@@ -116,8 +116,8 @@ XMQPB qb qa qt   nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.
 * capacitors (CJPW pw-nw 150f, CWA/CWB 20f on FA/FB, CPA/CPB 180f on the
 * plates) and the kit's ps2dn diode XDNW (VSS to nw), which Magic extracts
 * only under a photodiode marker. The extracted netlist carries the wells as
-* capacitance and no diode: pw to nw about 120 fF (p-well over deep n-well),
-* nw to VSS about 270 fF (deep n-well to substrate). Forward bias of every
+* capacitance and no diode: pw to nw about 130 fF (p-well over deep n-well),
+* nw to VSS about 280 fF (deep n-well to substrate). Forward bias of every
 * junction is held by the stage and pump benches.
 
 .ends ccp_stage

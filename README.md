@@ -102,7 +102,7 @@ simulated as schematics with estimated wire loads.
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
 | ccp_clkbuf | 9.00 x 16.30 um | 146.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.21 ns at tt, 0.21 ns at ss_cold, 0.23 ns at ff_hot, extracted) |
-| ccp_stage | 137.5 x 193.05 um | 26,544 um2 | largest junction forward bias at most 0.4 V (0.154 V at tt, extracted, stage 1 open loop at 20 uA) |
+| ccp_stage | 137.5 x 196.0 um | 26,950 um2 | Largest junction forward bias at most 0.4 V (0.163 V at tt, 0.154 V at ss_cold, 0.153 V at ff_hot, extracted, stage 1 open loop at 20 uA) |
 
 ## 5. Use
 
