@@ -33,13 +33,6 @@ foreach stage 1 2
     end
   end
 
-  * the p-well replica's supply is p+ only
-  let dv = v({$st}.qt) - v({$st}.nw)
-  meas tran peak max dv from=$&window_start to=$&window_stop
-  if peak > fwd
-    let fwd = peak
-  end
-
   * ports against the wells, and the wells against each other. No n+ region
   * of the p-well sits on OUT, because the start-up clamp is in the substrate.
   let ports = vector(3)

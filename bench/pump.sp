@@ -58,8 +58,8 @@ CL  VOUT VSSI 50p
 +     v(CK1A) v(CK1B) v(CK2A) v(CK2B)
 +     i(VI1A) i(VI1B) i(VO1A) i(VO1B) i(VI2A) i(VI2B) i(VO2A) i(VO2B)
 +     i(VR1I) i(VR1O) i(VR2I) i(VR2O)
-+     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw) v(xs1.qt)
-+     v(xs2.fa) v(xs2.fb) v(xs2.ra) v(xs2.rb) v(xs2.qa) v(xs2.qb) v(xs2.pw) v(xs2.nw) v(xs2.qt)
++     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw)
++     v(xs2.fa) v(xs2.fb) v(xs2.ra) v(xs2.rb) v(xs2.qa) v(xs2.qb) v(xs2.pw) v(xs2.nw)
 .tran 0.05n 5u
 
 .control

@@ -20,9 +20,9 @@ CL VOUT VSSI 50p
 +   v(xtop.xs2.pw)={3.90-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
 +     v(xtop.xs1.fa) v(xtop.xs1.fb) v(xtop.xs1.ra) v(xtop.xs1.rb) v(xtop.xs1.qa) v(xtop.xs1.qb)
-+     v(xtop.xs1.pw) v(xtop.xs1.nw) v(xtop.xs1.qt)
++     v(xtop.xs1.pw) v(xtop.xs1.nw)
 +     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
-+     v(xtop.xs2.pw) v(xtop.xs2.nw) v(xtop.xs2.qt)
++     v(xtop.xs2.pw) v(xtop.xs2.nw)
 * Maximum step from a convergence run at tt: 0.5 ns moved vout_mean by 0.1 mV
 * and efficiency by 0.03 points against 0.1 ns, and took a third of the time.
 .tran 0.5n 4.5u

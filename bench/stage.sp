@@ -41,7 +41,7 @@ CL   out 0 50p
 * Started near the open-loop level, wells on their rails (as in pump.sp)
 .ic v(out)={2*vdd-0.15} v(xs1.pw)={vdd-0.15} v(xs1.nw)={2*vdd}
 .save v(vdd) v(out) v(cka) v(ckb)
-+     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.qt)
++     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb)
 +     v(xs1.pw) v(xs1.nw)
 .tran 0.05n 3u
 
@@ -90,9 +90,9 @@ foreach node fa fb ra rb qa qb
   end
 end
 
-* ports: IN (vdd) and OUT against pw, OUT against nw, the wells, the
-* substrate, and qt against nw
-let ports = vector(6)
+* ports: IN (vdd) and OUT against pw, OUT against nw, the wells and the
+* substrate
+let ports = vector(5)
 let dv = v(xs1.pw) - v(vdd)
 let peak = -100
 meas tran peak max dv from=1u to=3u
@@ -113,10 +113,6 @@ let dv = 0 - v(xs1.nw)
 let peak = -100
 meas tran peak max dv from=1u to=3u
 let ports[4] = peak
-let dv = v(xs1.qt) - v(xs1.nw)
-let peak = -100
-meas tran peak max dv from=1u to=3u
-let ports[5] = peak
 if vecmin(ports) < -99
   let failures = failures + 1
 end

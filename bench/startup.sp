@@ -19,9 +19,9 @@ CL VOUT VSSI 50p
 * stays low for five clocks, which clears the controller.
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
 +     v(xtop.xs1.fa) v(xtop.xs1.fb) v(xtop.xs1.ra) v(xtop.xs1.rb) v(xtop.xs1.qa) v(xtop.xs1.qb)
-+     v(xtop.xs1.pw) v(xtop.xs1.nw) v(xtop.xs1.qt)
++     v(xtop.xs1.pw) v(xtop.xs1.nw)
 +     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
-+     v(xtop.xs2.pw) v(xtop.xs2.nw) v(xtop.xs2.qt)
++     v(xtop.xs2.pw) v(xtop.xs2.nw)
 +     v(EN)
 .tran 0.5n 11u
 

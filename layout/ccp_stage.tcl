@@ -337,16 +337,15 @@ vwire m5 $f_spine [expr {$fb_route - 1.5}] $fb_join 3.0
 # Switches in the deep n-well
 # ------------------------------------------------------------------------------
 # PMOS row on top, gates up; NMOS row below, gates down. A side left of the
-# switch axis x = hx, B side mirrored; the selector pair of the p-well rail
-# sits at the ends of the PMOS row. The axis is right of the stage axis to
+# switch axis x = hx, B side mirrored. The axis is right of the stage axis to
 # leave room for the replica capacitors beside the replica logic.
 
 set hx 36.0
 set hv_pmos_top -19.6
 set hv_nmos_bottom -71.9
 
-tracks hv gate_top -12.4 {INR OUTR FA ra qb FB qa rb}
-tracks hv sd_low   -45.6 {FA OUTA ra qb OUTB FB qa rb qt INR OUTR nw}
+tracks hv gate_top -14.0 {FA ra qb FB qa rb}
+tracks hv sd_low   -45.6 {FA OUTA ra qb OUTB FB qa rb OUTR nw}
 tracks hv sd_top   -55.6 {FA INA ra qb INR FB INB qa rb pw}
 
 # the empty slot keeps qb and FB apart
@@ -356,14 +355,12 @@ tracks hv gate_low -76.6 {FB qa rb}
 set p g5v0d10v5
 # x from the switch axis, width, gate, left and right diffusion
 foreach {x w gate left right} {
-   -11.2 1    OUTR INR  qt
     -8.0 22.5 FB   OUTA FA
     -4.8 1    rb   ra   nw
-    -1.6 1    qb   qt   qa
-     1.6 1    qa   qb   qt
+    -1.6 1    qb   OUTR qa
+     1.6 1    qa   qb   OUTR
      4.8 1    ra   nw   rb
      8.0 22.5 FA   FB   OUTB
-    11.2 1    INR  qt   OUTR
 } {
     transistor hv pfet_$p $w top [expr {$hx + $x}] $hv_pmos_top $gate $left $right nw
 }
@@ -555,7 +552,6 @@ foreach {name net chan} {INA INA sd_top INB INB sd_top OUTA OUTA sd_low
 }
 track_pin nw  [lindex $reach(hv,sd_low,nw) 0] $track(hv,sd_low,nw)
 track_pin pw  [lindex $reach(hv,sd_top,pw) 0] $track(hv,sd_top,pw)
-track_pin qt  [lindex $reach(hv,sd_low,qt) 0] $track(hv,sd_low,qt)
 track_pin VDD [lindex $reach(lv,sd_low,VDD) 0] $track(lv,sd_low,VDD)
 track_pin VSS [lindex $reach(lv,sd_top,VSS) 0] $track(lv,sd_top,VSS)
 spine_pin CLK [dict get $lv_spines CLK] $track(lv,gate_top,CLK)

@@ -2,11 +2,19 @@
 * ccp_divider.spice  Output divider string and trim tap selector
 * ==============================================================================
 
-* Every resistor is the same res_high_po unit (w 1 um, l 2.5 um, 1.19 kohm
-* with its head at tt), so tap ratios hold over process and temperature. The
-* string is 1.12 Mohm and draws 3.6 uA at 4.0 V.
-* Tap k sits n(k) units above VSS in a string of 938 units, and VOUT
-* crosses its threshold when TAP = 1.2 V, at 1.2 * 938 / n(k).
+* The string is res_high_po of one width (w 1 um), so tap ratios hold over
+* process and temperature. Fine units (l 2.5 um, 1.19 kohm with its head at
+* tt) sit around the taps. Away from them, each long unit (l 35.52 um) stands
+* for ten fine units. It is longer than ten fine bodies because it has one head
+* instead of ten. The string is 1.12 Mohm and draws 3.6 uA at 4.0 V.
+*
+* The head has no temperature coefficient in the kit model, unlike the body,
+* so a long unit drifts against ten fine units (-0.7 % at -40 C, +1.3 % at
+* 125 C). Long units sit both above and below the taps, and the thresholds at
+* ss_cold and ff_hot stay within 4 mV of those of a string of fine units.
+*
+* Tap k sits n(k) fine units above VSS in a string of 938, and VOUT crosses
+* its threshold when TAP = 1.2 V, at 1.2 * 938 / n(k).
 *
 * code  n(k)  threshold (V)
 *   0    308   3.655
@@ -18,6 +26,11 @@
 *   6    262   4.296
 *   7    256   4.397
 *
+* In closed loop the mean output sits above the threshold by an amount that
+* differs from code to code and moves in steps with the skip pattern. A tap
+* move of one unit can also shift the means of later codes in
+* the trim testbench, so every placement is checked there.
+*
 * To move every threshold, change the unit count of the upper string (each
 * unit moves a threshold by 1.2 / n(k), about 4 mV). To move one threshold,
 * move its tap along the string (about 13 mV a unit).
@@ -25,52 +38,74 @@
 .subckt ccp_divider VOUT TAP SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VDD VSS
 
 * ------------------------------------------------------------------------------
-* Unit groups
-* ------------------------------------------------------------------------------
-
-* ten units in series
-.subckt string10 top bottom sub
-XR1  top n1     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR2  n1  n2     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR3  n2  n3     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR4  n3  n4     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR5  n4  n5     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR6  n5  n6     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR7  n6  n7     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR8  n7  n8     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR9  n8  n9     sub sky130_fd_pr__res_high_po w=1 l=2.5
-XR10 n9  bottom sub sky130_fd_pr__res_high_po w=1 l=2.5
-.ends string10
-
-* a hundred units in series
-.subckt string100 top bottom sub
-X1  top n1     sub string10
-X2  n1  n2     sub string10
-X3  n2  n3     sub string10
-X4  n3  n4     sub string10
-X5  n4  n5     sub string10
-X6  n5  n6     sub string10
-X7  n6  n7     sub string10
-X8  n7  n8     sub string10
-X9  n8  n9     sub string10
-X10 n9  bottom sub string10
-.ends string100
-
-* ------------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------------
 * Typed out by scripts/gen_divider_string.tcl, down to the last lower unit
 
-* upper string, 630 units
-XU1    VOUT       upper_1    VSS string100
-XU2    upper_1    upper_2    VSS string100
-XU3    upper_2    upper_3    VSS string100
-XU4    upper_3    upper_4    VSS string100
-XU5    upper_4    upper_5    VSS string100
-XU6    upper_5    upper_6    VSS string100
-XU7    upper_6    upper_7    VSS string10
-XU8    upper_7    upper_8    VSS string10
-XU9    upper_8    tap0       VSS string10
+* upper string, 630 units (63 long)
+XRU1    VOUT       upper_1    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU2    upper_1    upper_2    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU3    upper_2    upper_3    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU4    upper_3    upper_4    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU5    upper_4    upper_5    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU6    upper_5    upper_6    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU7    upper_6    upper_7    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU8    upper_7    upper_8    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU9    upper_8    upper_9    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU10   upper_9    upper_10   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU11   upper_10   upper_11   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU12   upper_11   upper_12   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU13   upper_12   upper_13   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU14   upper_13   upper_14   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU15   upper_14   upper_15   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU16   upper_15   upper_16   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU17   upper_16   upper_17   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU18   upper_17   upper_18   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU19   upper_18   upper_19   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU20   upper_19   upper_20   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU21   upper_20   upper_21   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU22   upper_21   upper_22   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU23   upper_22   upper_23   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU24   upper_23   upper_24   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU25   upper_24   upper_25   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU26   upper_25   upper_26   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU27   upper_26   upper_27   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU28   upper_27   upper_28   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU29   upper_28   upper_29   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU30   upper_29   upper_30   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU31   upper_30   upper_31   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU32   upper_31   upper_32   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU33   upper_32   upper_33   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU34   upper_33   upper_34   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU35   upper_34   upper_35   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU36   upper_35   upper_36   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU37   upper_36   upper_37   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU38   upper_37   upper_38   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU39   upper_38   upper_39   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU40   upper_39   upper_40   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU41   upper_40   upper_41   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU42   upper_41   upper_42   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU43   upper_42   upper_43   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU44   upper_43   upper_44   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU45   upper_44   upper_45   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU46   upper_45   upper_46   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU47   upper_46   upper_47   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU48   upper_47   upper_48   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU49   upper_48   upper_49   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU50   upper_49   upper_50   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU51   upper_50   upper_51   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU52   upper_51   upper_52   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU53   upper_52   upper_53   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU54   upper_53   upper_54   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU55   upper_54   upper_55   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU56   upper_55   upper_56   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU57   upper_56   upper_57   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU58   upper_57   upper_58   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU59   upper_58   upper_59   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU60   upper_59   upper_60   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU61   upper_60   upper_61   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU62   upper_61   upper_62   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRU63   upper_62   tap0       VSS sky130_fd_pr__res_high_po w=1 l=35.52
 
 * tap0 to tap1, 9 units
 XRT01   tap0       tap0_1     VSS sky130_fd_pr__res_high_po w=1 l=2.5
@@ -138,20 +173,38 @@ XRT64   tap6_3     tap6_4     VSS sky130_fd_pr__res_high_po w=1 l=2.5
 XRT65   tap6_4     tap6_5     VSS sky130_fd_pr__res_high_po w=1 l=2.5
 XRT66   tap6_5     tap7       VSS sky130_fd_pr__res_high_po w=1 l=2.5
 
-* lower string, 256 units
-XL1    tap7       lower_1    VSS string100
-XL2    lower_1    lower_2    VSS string100
-XL3    lower_2    lower_3    VSS string10
-XL4    lower_3    lower_4    VSS string10
-XL5    lower_4    lower_5    VSS string10
-XL6    lower_5    lower_6    VSS string10
-XL7    lower_6    lower_7    VSS string10
-XRL8   lower_7    lower_8    VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL9   lower_8    lower_9    VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL10  lower_9    lower_10   VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL11  lower_10   lower_11   VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL12  lower_11   lower_12   VSS sky130_fd_pr__res_high_po w=1 l=2.5
-XRL13  lower_12   VSS        VSS sky130_fd_pr__res_high_po w=1 l=2.5
+* lower string, 256 units (25 long, 6 fine)
+XRL1    tap7       lower_1    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL2    lower_1    lower_2    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL3    lower_2    lower_3    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL4    lower_3    lower_4    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL5    lower_4    lower_5    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL6    lower_5    lower_6    VSS sky130_fd_pr__res_high_po w=1 l=2.5
+XRL7    lower_6    lower_7    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL8    lower_7    lower_8    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL9    lower_8    lower_9    VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL10   lower_9    lower_10   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL11   lower_10   lower_11   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL12   lower_11   lower_12   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL13   lower_12   lower_13   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL14   lower_13   lower_14   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL15   lower_14   lower_15   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL16   lower_15   lower_16   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL17   lower_16   lower_17   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL18   lower_17   lower_18   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL19   lower_18   lower_19   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL20   lower_19   lower_20   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL21   lower_20   lower_21   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL22   lower_21   lower_22   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL23   lower_22   lower_23   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL24   lower_23   lower_24   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL25   lower_24   lower_25   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL26   lower_25   lower_26   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL27   lower_26   lower_27   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL28   lower_27   lower_28   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL29   lower_28   lower_29   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL30   lower_29   lower_30   VSS sky130_fd_pr__res_high_po w=1 l=35.52
+XRL31   lower_30   VSS        VSS sky130_fd_pr__res_high_po w=1 l=35.52
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -161,9 +214,9 @@ XRL13  lower_12   VSS        VSS sky130_fd_pr__res_high_po w=1 l=2.5
 * capacitors make a divider across tap3 that matches the string, so a VOUT step
 * reaches every tap within a few nanoseconds. The lower one is smaller than
 * the resistor ratio asks, because the string's own capacitance also loads tap3.
-* Their values are 0.51 pF and 0.81 pF.
+* Their values are 0.51 pF and 0.86 pF.
 XCT tap3 VOUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=20   l=20
+XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 
 * ------------------------------------------------------------------------------
 * Tap switches

@@ -92,21 +92,14 @@ XMRPA ra rb nw  nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 XMRPB rb ra nw  nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------------------
-* p-well rail, max(IN, OUT) - VDD
+* p-well rail, OUT - VDD
 * ------------------------------------------------------------------------------
-* While OUT is still below IN at start-up, a rail at OUT - VDD would leave the
-* NMOS switches with up to 2.7 V of source-body bias at ss_cold, and stage 1
-* would stop. The replica therefore pumps down from qt, the higher of IN and
-* OUT, which the two cross-gated PMOS select. Inside a threshold of each
-* other neither conducts and qt holds, which only lowers the rail.
-XMSI qt OUTR INR  nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMSO qt INR  OUTR nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCQA qa RX sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCQB qb RY sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XMQNA qa qb pw   pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMQNB qb qa pw   pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMQPA qa qb qt   nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMQPB qb qa qt   nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQPA qa qb OUTR nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQPB qb qa OUTR nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------------------
 * Well junctions and wire loads

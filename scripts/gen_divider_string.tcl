@@ -6,39 +6,71 @@
 #
 # Its output is pasted as the String section of netlist/ccp_divider.spice.
 
-set taps {308 299 291 283 276 269 262 256}
+# Tap positions in fine units above VSS
+set taps  {308 299 291 283 276 269 262 256}
 set total 938
-set upper [expr {$total - [lindex $taps 0]}]
-proc groups {prefix node top bottom count} {
-  # hundreds, tens and single units in series from top to bottom
+
+# ------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------
+
+# Every unit has one head of fixed resistance, so a long unit must be longer
+# than ten fine bodies to match ten fine units. The values are the kit model's
+# at tt and 27 C (body length is l + 0.247 um).
+set fine_l    2.5
+set per_long  10
+set head      299.47
+set body_um   324.83
+set long_l [expr {$per_long * ($fine_l + 0.247) - 0.247 \
+                  + ($per_long - 1) * $head / $body_um}]
+set long_l [format %.2f [expr {round($long_l / 0.005) * 0.005}]]
+
+proc unit {name from to l} {
+  format "%-7s %-10s %-10s VSS sky130_fd_pr__res_high_po w=1 l=%s" \
+    $name $from $to $l
+}
+
+# ------------------------------------------------------------------------------
+# Sections
+# ------------------------------------------------------------------------------
+
+# Units in series from top to bottom, one length each
+proc chain {prefix node top bottom parts} {
   set lines {}
-  set h [expr {$count / 100}]; set t [expr {($count % 100) / 10}]; set u [expr {$count % 10}]
-  set nodes {}
-  set n 0
-  set parts {}
-  for {set i 0} {$i < $h} {incr i} {lappend parts string100}
-  for {set i 0} {$i < $t} {incr i} {lappend parts string10}
-  for {set i 0} {$i < $u} {incr i} {lappend parts unit}
   set from $top
   set k 0
-  foreach p $parts {
+  foreach l $parts {
     incr k
     if {$k == [llength $parts]} {set to $bottom} else {set to ${node}_$k}
-    if {$p eq "unit"} {
-      lappend lines [format "XR%s%-3d %-10s %-10s VSS sky130_fd_pr__res_high_po w=1 l=2.5" $prefix $k $from $to]
-    } else {
-      lappend lines [format "X%s%-4d %-10s %-10s VSS %s" $prefix $k $from $to $p]
-    }
+    lappend lines [unit XR$prefix$k $from $to $l]
     set from $to
   }
-  return [join $lines \n]
+  join $lines \n
 }
-puts "* upper string, $upper units"
-puts [groups U upper VOUT tap0 $upper]
+
+# Long units at the far end, fine units next to the tap
+proc partition {count} {
+  global per_long long_l fine_l
+  set long [expr {$count / $per_long}]
+  set fine [expr {$count % $per_long}]
+  set about "$long long"
+  if {$fine > 0} {append about ", $fine fine"}
+  list $about [lrepeat $long $long_l] [lrepeat $fine $fine_l]
+}
+
+set upper [expr {$total - [lindex $taps 0]}]
+lassign [partition $upper] about long_parts fine_parts
+puts "* upper string, $upper units ($about)"
+puts [chain U upper VOUT tap0 [concat $long_parts $fine_parts]]
+
 for {set k 0} {$k < 7} {incr k} {
-  set c [expr {[lindex $taps $k] - [lindex $taps [expr {$k+1}]]}]
-  puts "\n* tap$k to tap[expr {$k+1}], $c units"
-  puts [groups T$k tap$k tap$k tap[expr {$k+1}] $c]
+  set next [expr {$k + 1}]
+  set count [expr {[lindex $taps $k] - [lindex $taps $next]}]
+  puts "\n* tap$k to tap$next, $count units"
+  puts [chain T$k tap$k tap$k tap$next [lrepeat $count $fine_l]]
 }
-puts "\n* lower string, [lindex $taps 7] units"
-puts [groups L lower tap7 VSS [lindex $taps 7]]
+
+set lower [lindex $taps 7]
+lassign [partition $lower] about long_parts fine_parts
+puts "\n* lower string, $lower units ($about)"
+puts [chain L lower tap7 VSS [concat $fine_parts $long_parts]]

@@ -63,6 +63,28 @@ proc double_device {line} {
     return [join $words " "]
 }
 
+# A main switch is named as in the schematic, or, in an extracted netlist,
+# is a MOS from a flying node to a stage port.
+proc is_switch {words} {
+    if {[lsearch -exact $::switches [string tolower [lindex $words 0]]] >= 0} {
+        return 1
+    }
+    if {![regexp {sky130_fd_pr__[np]fet_} [join $words]]} {
+        return 0
+    }
+    set nodes [string tolower [lrange $words 1 3]]
+    set flying 0
+    set port 0
+    foreach node $nodes {
+        if {$node in {fa fb}} {
+            incr flying
+        } elseif {$node in {ina inb outa outb}} {
+            incr port
+        }
+    }
+    return [expr {$flying > 0 && $port > 0}]
+}
+
 proc double_stages {text stages} {
     set output {}
     set inside ""
@@ -80,8 +102,7 @@ proc double_stages {text stages} {
                 error ".ends outside a subcircuit"
             }
             set inside ""
-        } elseif {[lsearch -exact $stages $inside] >= 0
-                  && [lsearch -exact $::switches $first] >= 0} {
+        } elseif {[lsearch -exact $stages $inside] >= 0 && [is_switch $words]} {
             set line [double_device $line]
             incr doubled
         }

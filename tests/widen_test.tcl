@@ -53,6 +53,16 @@ check "replica kept"   {[size $text XMRNA w] == 1}
 check "driver kept"    {[regexp -line {^XMNA OUT .* w=34 } $text]}
 
 # ------------------------------------------------------------------------------
+# Extracted stage: switches found by their nodes
+# ------------------------------------------------------------------------------
+
+set text [double [file join $cases widen_extracted.spice]]
+check "extracted nmos"  {[size $text X17 w] == 12.6}
+check "extracted pmos"  {[size $text X37 w] == 45.0}
+check "clamp on ports"  {[size $text X21 w] == 10}
+check "replica kept"    {[size $text X32 w] == 1 && [size $text X13 w] == 1}
+
+# ------------------------------------------------------------------------------
 # Garbled netlists fail
 # ------------------------------------------------------------------------------
 
