@@ -210,15 +210,20 @@ schematic, with the figures it gave.
      - A diode-connected g5v0d10v5 NMOS clamp from IN to OUT in each stage,
        placed in the substrate so that the p-well rail cannot take its
        drive. The startup bench starts from the operating point with EN low
-       and holds EN low for five clocks.
-     - row junction_startup; vmid_min of the startup bench
+       and holds EN low for five clocks. The rails still cost the NMOS
+       switches gate drive while the outputs are low, and start-up at
+       ss_cold misses its row (ccp design failures, section 9).
+     - rows junction_startup, startup (open at ss_cold); vmid_min of the
+       startup bench
    * - R18
      - CI took 31 minutes on 8 cores, mostly from a 0.1 ns maximum step and
        938 divider units.
      - serious
      - Each whole-circuit deck takes its maximum step from a convergence run
        (ccp simulation settings), saves only the nodes it measures, and the
-       divider is built of coarse units away from the taps.
+       divider is built of long units away from the taps (146 kit
+       resistors in place of 938). The long units sped up the divider bench
+       by a third but left a regulate run unchanged.
      - CI time printed by .ci/run
    * - R19
      - Trim steps ran from 84 to 129 mV at tt.

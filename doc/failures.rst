@@ -109,3 +109,39 @@ because the cross-coupled pair conducts from the output back to the input
 while both plates are mid-swing. At tt the worst switch gave 7.7 % with a
 9 um output PMOS, 6.8 % with 16 um, 6.4 % with 24 um and 5.7 % with 36 um,
 and 24 um keeps the peak supply current at 7.5 mA.
+
+8. Output ripple read the ground bounce
+---------------------------------------
+
+With VDD and VSS fed through 1 nH and 0.5 ohm bond wires, the regulate
+bench first gave 190 mV of ripple at tt against 80 mV on the ideal supply.
+The output was measured against the board ground, while the load and the
+output capacitor return to the IP's own ground, which rings by about
+70 mV at every 0.15 ns plate edge. Fix: every whole-circuit bench measures
+the output against the IP's ground (VOUT - VSSI), which the load sees.
+
+9. Start-up too slow at ss_cold with the well rails
+---------------------------------------------------
+
+From the disabled state at ss_cold the output reached only 2.89 V 10.4 us
+after enable (start-up row, 10 us to 90 %). At tt it takes 4.6 us. While
+the output of a stage is still low, its p-well rail at OUT - VDD lies far
+below its input, so the stage's NMOS switches run with up to 2.7 V of
+source-body bias. In the startup bench stage 2 then holds VMID near 0.55 V
+for about 6 us, and stage 1 charges its flying capacitors only part of the
+way in each half period.
+
+Attempts, each the startup bench at ss_cold (output at 11 us, largest
+junction forward bias):
+
+- start-up clamp in the substrate at 4 and 10 um (2.89 V, 0.18 V);
+- p-well rail from the higher of IN and OUT through a cross-gated PMOS pair
+  (3.02 V, 0.45 V). Inside a threshold of each other neither PMOS
+  conducts, so the rail held a stale low value late in start-up, and the
+  first plate edge forward-biased the flying nodes against the raised rail.
+  It was removed;
+- no clamp in stage 2, and a 20 um clamp in stage 1 (2.87 V and 2.88 V,
+  0.19 V).
+
+Open: the start-up row and the regulating share of start-up are missed at
+ss_cold and stand in the pending list with their figures.

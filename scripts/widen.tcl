@@ -137,7 +137,14 @@ proc write_file {path text} {
 # Run the pump deck on one netlist and return its open-loop output.
 proc open_loop {name netlist} {
     global env
-    set body [lrange [split [read_file bench/pump.sp] \n] 1 end]
+    set body {}
+    foreach line [lrange [split [read_file bench/pump.sp] \n] 1 end] {
+        # the deck runs in SIGNOFF_DIR, so its includes must not be relative
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file normalize $path]"
+        }
+        lappend body $line
+    }
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     write_file $deck [join [list "* widen: $name" ".include $env(SIGNOFF_HEADER)" \

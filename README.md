@@ -92,17 +92,18 @@ not built yet. Open rows are listed with their figures in `signoff/pending`.
 
 ## 4. Layout
 
-Two cells are drawn so far, the clock generator and the bottom-plate driver. The table below
-gives their sizes, each from `signoff run` on the cell's own configuration in `signoff/` on this
-machine (zero DRC errors in the KLayout deck and Magic's full rules, LVS match). The
-whole-circuit benches simulate both as extracted, capacitance only. The stages are still
-simulated as schematics with estimated wire loads.
+The three cells of the core are drawn: the clock generator, the bottom-plate driver and the
+stage. The table below gives their sizes, each from `signoff run` on the cell's own
+configuration in `signoff/` on this machine (zero DRC errors in the KLayout deck and Magic's
+full rules, LVS match). The whole-circuit benches simulate all three as extracted, capacitance
+only. The divider, comparator, output capacitor and controller are simulated as schematics.
+A picture of each drawn cell is in `doc/` (`layout_CELL.png`).
 
 | Cell | Size | Area | Row of its own configuration |
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
 | ccp_clkbuf | 9.00 x 16.30 um | 146.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.21 ns at tt, 0.21 ns at ss_cold, 0.23 ns at ff_hot, extracted) |
-| ccp_stage | 137.5 x 196.0 um | 26,950 um2 | Largest junction forward bias at most 0.4 V (0.163 V at tt, 0.154 V at ss_cold, 0.153 V at ff_hot, extracted, stage 1 open loop at 20 uA) |
+| ccp_stage | 137.5 x 196.0 um | 26,950 um2 | Largest junction forward bias at most 0.4 V (0.143 to 0.154 V over tt, ss_cold and ff_hot, worst at tt, extracted, stage 1 open loop at 20 uA) |
 
 ## 5. Use
 
