@@ -3,16 +3,41 @@ ccp range crossings
 =====================================
 
 The sign-off corners pair slow devices with cold and low supply, and fast
-devices with hot and high supply. The shortest bench of each block was also
-run once, outside CI, where the specification's ranges cross. Every figure
-below comes from the schematic, by ``signoff sim signoff/ccp.toml BENCH
---corner CORNER --at ...``.
+devices with hot and high supply. The benches below were also run once,
+outside CI, where the specification's ranges cross. Each section names the
+netlists it ran on.
 
-1. Pump stages
+1. Whole circuit
+================
+
+``make crossings`` runs the regulate and startup benches at four crossing
+corners (``bench/crossings.toml``), each with resistors and capacitors of
+the other sense to its devices. The table gives the run at commit fbf8a57,
+with the stage, plate drivers and clock generator extracted and the other
+blocks as schematics. Every row of the two benches is met at every
+crossing. The worst start-up of the range stays at the ss_cold sign-off
+corner (10.4 us, missed).
+
+==========================  =======  ======  =====  =======  ======  ======
+Case                        Mean V   Ripple  Eff. % t90 us   Duty %  Junct.
+==========================  =======  ======  =====  =======  ======  ======
+ss, 1.62 V, 125 C           4.0002   0.091   52.7   5.66     26.6    0.165
+ff, 1.98 V, -40 C           4.0120   0.127   41.3   3.60     16.6    0.129
+ff, 1.62 V, 125 C           3.9980   0.095   50.4   4.47     32.9    0.132
+ss, 1.98 V, -40 C           4.0050   0.119   37.9   4.16     16.6    0.099
+==========================  =======  ======  =====  =======  ======  ======
+
+Mean and ripple are those of the regulate bench (V), duty is its share of
+cycles pumped, and the junction column (V) is the larger forward bias of
+the two benches. The share of cycles pumped over the end of start-up was
+13 to 27 %.
+
+2. Pump stages
 ==============
 
 The table gives the pump bench (both stages with the clock path, open loop at
-20 uA).
+20 uA). These runs were made on the first stages, with bulk-switch wells and
+the first plate drivers, before the well rails.
 
 =========================  =========  ==========  ===========  ==========
 Case                       VOUT (V)   Reverse %   Crossing ns  Junction V
@@ -23,10 +48,12 @@ ff_hot at 1.62 V           4.637      2.42        0.017        0.13
 ss_cold at 1.98 V          5.660      2.60        0.009        0.13
 =========================  =========  ==========  ===========  ==========
 
-2. Clock path
+3. Clock path
 =============
 
-The table gives the clock path bench (plate edges into 9.75 pF).
+The table gives the clock path bench (plate edges into 9.75 pF) on the first
+plate drivers. That bench has since been replaced by edges measured on the
+stage's own plates in the pump bench.
 
 =========================  ===========  ===========  ===========
 Case                       Fastest ns   Slowest ns   Crossing ns
@@ -44,7 +71,7 @@ edges, and ss at 125 C and 1.62 V with high capacitance gave 0.87 to 1.13 ns
 edges and a 0.204 ns crossing. These pairings are not sign-off corners, and
 they have not been run on the 9.75 pF driver.
 
-3. Comparator and divider
+4. Comparator and divider
 =========================
 
 The comparator bench made all six decisions at 2 mV overdrive in each of
@@ -54,10 +81,12 @@ these cases: ss at 125 C, ff at -40 C, sf and fs at -40 C, ff at 1.62 V and
 resistors). The divider bench was run in the same cases, and its figures
 stayed near those at the three corners, where the tap time constant is
 2.4 to 3.9 ns.
-These runs were made on the present netlists of both blocks.
+These runs were made on the present comparator and on the divider before its
+string was built of long units.
 
-4. Not run
+5. Not run
 ==========
 
-The whole-circuit benches (regulate, startup, trim, idle) have not been run
-at the crossings.
+The trim and idle benches have not been run at the crossings, and the pump
+and clock path benches have not been run there on the present stage and
+drivers.

@@ -52,3 +52,13 @@ An earlier fit with 6.5 pF flying capacitors gave the same k (3.54) and
 widths of 4.2 um and 15.0 um. The capacitors were raised to 9.75 pF for the
 start-up time at ss_cold (see the design failures), and the widths follow
 C in equation (31).
+
+With the stage drawn, the widen bench (every main switch of both stages
+twice as wide, open loop at 20 uA and ss_cold) was run on the extracted
+stage by ``signoff sim signoff/ccp.toml widen`` at commit fbf8a57. The open-loop
+output was 4.5828 V with the chosen widths and 4.5622 V with them doubled, a
+drop of 0.45 %, so the chosen widths still sit on the open-loop maximum
+within the 2 % of the widening row. The well rails hold the NMOS sources at
+a source-body bias of about the stage drop, not at zero as assumed in the
+fit above. ``make sizing`` itself was not rerun, because its bench uses its
+own stage model and not the drawn cell.

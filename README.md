@@ -6,9 +6,10 @@ an on-chip NMOS high-side load switch from a 1.62 to 1.98 V supply over
 to about three times VDD. A res_high_po divider, a trim mux and a clocked
 comparator skip clock cycles to hold the output at the selected code. The
 flying capacitors are 9.75 pF a branch and the output reservoir 62.5 pF. The
-switches are sized by the time-response method for reverse current, and the
-NMOS of both stages sit in isolated p-wells whose wells follow the flying
-nodes.
+switches are sized by the time-response method for reverse current. Each
+stage holds its n-well at IN + VDD and its isolated p-well at OUT - VDD, from
+two small replica doublers that run with the clock, and a substrate clamp
+holds its output near IN minus a threshold at start-up.
 
 ## 1. Block diagram
 
@@ -25,7 +26,8 @@ nodes.
    │P1   │P2           │
  ccp_clkbuf x 4 (one per flying capacitor)
    │     │             │
- VDD ─► ccp_stage1 ─ VMID ─► ccp_stage2 ─► VOUT ── ccp_cout 62.5 pF
+ VDD ─► ccp_stage ─ VMID ─► ccp_stage ─► VOUT ── ccp_cout 62.5 pF
+        (well rails)         (well rails)
 ```
 
 ## 2. Ports
@@ -37,56 +39,64 @@ The top cell `ccp_top` (`netlist/ccp_top.spice`) has these ports.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate |
 | CLK | input | 10 MHz clock, 50% duty |
-| EN | input | enable, asynchronous, high is on; hold low for two CLK cycles after VDD is valid |
+| EN | input | enable, high is on; a rise takes effect at the second rising CLK edge, a fall at the next rising CLK edge, so no packet is cut short; hold low for two CLK cycles after VDD is valid |
 | TRIM0..TRIM2 | input | output code, 3'b011 gives 4.0 V; a change is taken at the next clock |
 | VREF | input | 1.2 V reference, gate load only |
 | VOUT | output | regulated output, 3.7 to 4.4 V by code |
 
-READY is not built yet.
+With EN low and CLK running, the replica doublers of the well rails keep running and draw a
+small current, which has not been measured; stopping CLK stops them. READY is not built yet.
 
 ## 3. Results
 
-The table below is the `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone of
-commit f863114 (31 minutes on 8 cores). Every figure comes from the schematic: no block is drawn yet,
-and the rows that the specification sets on extracted stages are judged on the schematic until
-they are. Rows not measured belong to the model, the logic bench and the logic flow, which are
-not built yet. Open rows are listed with their figures in `signoff/pending`.
+The table below is the `spec/table.md` of `signoff run signoff/ccp.toml` in the working tree of
+commit 3086926 on this machine (8 cores). The widen row failed in that run, because its deck
+could not find an include from its run folder; the row is taken from `signoff sim
+signoff/ccp.toml widen` at fbf8a57, which fixed that. "With the core extracted" means that the
+stages, plate drivers and clock generator ran as extracted layout (capacitance only), while the
+divider, comparator, output capacitor and controller ran as schematics; block rows of the
+comparator, divider and controller are from their schematics. The sign-off command itself
+prints "on the schematic" for every row, because it labels a run by its undrawn blocks. Rows not
+measured belong to the model, the logic bench and the logic flow, which are not built yet. Open
+rows are listed with their figures in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0039 | V | tt | 4.0039 | 4.0039 | met on the schematic |
-| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0294 | V | ff_hot | 3.9863 | 4.0294 | met on the schematic |
-| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.15399 | V | ff_hot | 0.078873 | 0.15399 | met on the schematic |
-| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0452 | V | ff_hot sample 1 | 3.9821 | 4.0452 | met on the schematic |
-| Time from enable to 90% of the final output at 20 uA | at most 10 | 7.6123 | us | ss_cold | 2.5007 | 7.6123 | met on the schematic |
-| Supply current in regulation with no load | at most 80 | 14.012 | uA | tt | 14.012 | 14.012 | met on the schematic |
-| Output at code 0, low end of the trim span | at most 3.7 | 3.6788 | V | tt | 3.6788 | 3.6788 | met on the schematic |
-| Output at code 7, high end of the trim span | at least 4.4 | 4.4096 | V | tt | 4.4096 | 4.4096 | met on the schematic |
-| Smallest step between adjacent codes | at least 0.07 | 0.083734 | V | tt | 0.083734 | 0.083734 | met on the schematic |
-| Largest step between adjacent codes | at most 0.13 | 0.12862 | V | tt | 0.12862 | 0.12862 | met on the schematic |
-| Largest reverse over forward charge of any switch, open loop at 20 uA | at most 10 | 3.1105 | % | ff_hot | 2.338 | 3.1105 | met on the schematic |
-| Reverse over forward charge, stretch goal | at most 5 | 3.1105 | % | ff_hot | 2.338 | 3.1105 | met on the schematic (stretch) |
-| Open-loop output drop at 20 uA with every switch twice as wide | at most 2 | 0.5507 | % | ss_cold | 0.5507 | 0.5507 | met on the schematic |
-| Power efficiency in regulation at 20 uA | at least 45 | 48.756 | % | tt | 48.756 | 48.756 | met on the schematic (stretch) |
+| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 3.9983 | V | tt | 3.9983 | 3.9983 | met with the core extracted |
+| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0284 | V | ff_hot | 3.9862 | 4.0284 | met with the core extracted |
+| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.14269 | V | ff_hot | 0.084605 | 0.14269 | met with the core extracted |
+| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0394 | V | ff_hot sample 8 | 3.9777 | 4.0394 | met with the core extracted |
+| Time from enable to 90% of the final output at 20 uA | at most 10 | 10.439 | us | ss_cold | 2.501 | 10.439 | missed with the core extracted |
+| Supply current in regulation with no load | at most 80 | 25.405 | uA | tt | 25.405 | 25.405 | met with the core extracted |
+| Output at code 0, low end of the trim span | at most 3.7 | 3.6923 | V | tt | 3.6923 | 3.6923 | met with the core extracted |
+| Output at code 7, high end of the trim span | at least 4.4 | 4.4043 | V | tt | 4.4043 | 4.4043 | met with the core extracted |
+| Smallest step between adjacent codes | at least 0.07 | 0.094786 | V | tt | 0.094786 | 0.094786 | met with the core extracted |
+| Largest step between adjacent codes | at most 0.13 | 0.10913 | V | tt | 0.10913 | 0.10913 | met with the core extracted |
+| Largest reverse over forward charge of any switch, open loop at 20 uA | at most 10 | 8.287 | % | ff_hot | 5.8398 | 8.287 | met with the core extracted |
+| Reverse over forward charge, stretch goal | at most 5 | 8.287 | % | ff_hot | 5.8398 | 8.287 | missed with the core extracted (stretch) |
+| Open-loop output drop at 20 uA with every switch twice as wide | at most 2 | 0.45092 | % | ss_cold | 0.45092 | 0.45092 | met with the core extracted (widen bench rerun at fbf8a57) |
+| Power efficiency in regulation at 20 uA | at least 45 | 46.731 | % | tt | 46.731 | 46.731 | met with the core extracted (stretch) |
 | Model against transistors, open-loop output at 20 uA | at most 3 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.91654 | V | ff_hot | 0.41384 | 0.91654 | missed on the schematic |
-| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 1.3147 | V | tt | 1.2578 | 1.3147 | missed on the schematic |
-| Largest forward bias of any stage junction, open loop at 20 uA | at most 0.4 | 0.15784 | V | ss_cold | 0.11533 | 0.15784 | met on the schematic |
-| Spread of the four bottom-plate crossings at a phase change | at most 0.2 | 0.029 | ns | ss_cold | 0.007 | 0.029 | met on the schematic |
-| Largest terminal-to-terminal voltage of a stage MOS, open loop | at most 5.5 | 2.0439 | V | ff_hot | 1.7082 | 2.0439 | met on the schematic |
-| Time constant from VOUT to TAP, worst code | at most 30 | 3.925 | ns | ss_cold | 2.4295 | 3.925 | met on the schematic |
-| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 32.69 | % | ss_cold | 13.315 | 32.69 | met on the schematic |
-| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.181 | % | ss_cold | 13.317 | 33.181 | met on the schematic |
-| Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.66 | ns | tt | 110.66 | 110.66 | met on the schematic |
-| Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9994 | V | tt | 3.9994 | 3.9994 | met on the schematic |
-| Fastest 10-90% bottom-plate edge | at least 0.5 | 0.61969 | ns | ff_hot | 0.61969 | 0.71695 | met on the schematic |
-| Slowest 10-90% bottom-plate edge | at most 1 | 0.85384 | ns | ss_cold | 0.71874 | 0.85384 | met on the schematic |
-| Plate crossing spread of the clock path alone | at most 0.2 | 0.1386 | ns | ff_hot | 0.0092 | 0.1386 | met on the schematic |
+| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.087271 | V | ss_cold | 0.064339 | 0.087271 | met with the core extracted |
+| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 0.16825 | V | ff_hot | 0.090418 | 0.16825 | met with the core extracted |
+| Largest forward bias of any stage junction, open loop at 20 uA | at most 0.4 | 0.22066 | V | ff_hot | 0.1638 | 0.22066 | met with the core extracted |
+| Spread of the four bottom-plate crossings at a phase change | at most 0.2 | 0.13 | ns | ss_cold | 0.04 | 0.13 | met with the core extracted |
+| Largest terminal-to-terminal voltage of a stage MOS, open loop | at most 5.5 | 2.0826 | V | ff_hot | 1.6899 | 2.0826 | met with the core extracted |
+| Time constant from VOUT to TAP, worst code | at most 30 | 3.999 | ns | ss_cold | 2.4636 | 3.999 | met on the schematic |
+| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 33.25 | % | ss_cold | 9.98 | 33.25 | met with the core extracted |
+| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 99.999 | % | ss_cold | 13.313 | 99.999 | missed with the core extracted |
+| Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.81 | ns | tt | 110.81 | 110.81 | met with the core extracted |
+| Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9977 | V | tt | 3.9977 | 3.9977 | met with the core extracted |
+| Supply current in regulation with no load, every corner | at most 80 | 37.032 | uA | ff_hot | 25.405 | 37.032 | met with the core extracted |
+| Largest reverse over forward charge of any switch, mismatch samples | at most 10 | 8.6567 | % | ff_hot sample 1 | 7.4175 | 8.6567 | met with the core extracted |
+| Spread of the four bottom-plate crossings, mismatch samples | at most 0.2 | 0.04 | ns | ff_hot sample 2 | 0.03 | 0.04 | met with the core extracted |
+| Fastest 10-90% bottom-plate edge | at least 0.5 | 0.14677 | ns | ff_hot | 0.14677 | 0.223 | missed with the core extracted |
+| Slowest 10-90% bottom-plate edge | at most 1 | 0.24372 | ns | ss_cold | 0.22387 | 0.24372 | met with the core extracted |
 | Clock to CMP with TAP 2 mV from VREF | at most 10 | 2.2603 | ns | ss_cold | 0.44463 | 2.2603 | met on the schematic |
 | Failed checks of the controller's transistor-level deck | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
