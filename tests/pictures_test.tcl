@@ -2,25 +2,10 @@
 # pictures_test.tcl  Tests of the layout picture script
 # ==============================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set script [file join $root scripts layout_png.py]
-set cases [file join $root tests cases]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pictures_test.[pid]]
-file mkdir $work
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+set work [work_folder pictures_test]
 
 # Exit status of the script, with its messages kept out of the test output
 proc picture {gds png} {
@@ -65,6 +50,4 @@ if {[file exists $png]} {
     check "file size"   {[file size $png] > 2000 && [file size $png] < 150000}
 }
 
-file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $work

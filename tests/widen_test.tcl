@@ -2,24 +2,9 @@
 # widen_test.tcl  Tests of the widen netlist doubling
 # ==============================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set script [file join $root scripts widen.tcl]
-set cases [file join $root tests cases]
-set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] widen_test.[pid]]
-file mkdir $work
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+set work [work_folder widen_test]
 
 proc double {input} {
     global script work
@@ -71,6 +56,4 @@ foreach input {widen_unclosed widen_nowidth widen_nomos missing} {
     check "$input fails" {$status != 0}
 }
 
-file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $work
