@@ -27,39 +27,10 @@
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {x y width height} {
-    set w [expr {$width / 2.0}]
-    set h [expr {$height / 2.0}]
-    box [um [expr {$x - $w}]] [um [expr {$y - $h}]] [um [expr {$x + $w}]] [um [expr {$y + $h}]]
-}
-
-proc hwire {layer x1 x2 y {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.23}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
-}
-
-proc mcon {x y} {
-    centred $x $y 0.17 0.17
-    sky130::mcon_draw
-}
+source [file join [file dirname [info script]] common draw.tcl]
 
 # met1 vertical into a met2 track: met1 is widened along y, met2 along x
-proc via1 {x y} {
+proc track_via1 {x y} {
     centred $x $y 0.26 0.26
     paint via1
     centred $x $y 0.26 0.36
@@ -68,35 +39,28 @@ proc via1 {x y} {
     paint m2
 }
 
+# A cut of the given size with both metals around it, wider by the margin
+proc stacked_cut {cut below above margin x y width height} {
+    centred $x $y $width $height
+    paint $cut
+    centred $x $y [expr {$width + $margin}] [expr {$height + $margin}]
+    paint $below
+    paint $above
+}
+
 # met2 track into a met3 spine, or a met2 bus into a met3 plate or tab
 proc via2 {x y {width 0.28} {height 0.28}} {
-    centred $x $y $width $height
-    paint via2
-    centred $x $y [expr {$width + 0.1}] [expr {$height + 0.1}]
-    paint m2
-    paint m3
+    stacked_cut via2 m2 m3 0.1 $x $y $width $height
 }
 
 proc via3 {x y {width 0.32} {height 0.32}} {
-    centred $x $y $width $height
-    paint via3
-    centred $x $y [expr {$width + 0.1}] [expr {$height + 0.1}]
-    paint m3
-    paint m4
+    stacked_cut via3 m3 m4 0.1 $x $y $width $height
 }
 
 proc via4 {x y {width 1.18} {height 1.18}} {
-    centred $x $y $width $height
-    paint via4
-    centred $x $y [expr {$width + 0.24}] [expr {$height + 0.24}]
-    paint m4
-    paint m5
+    stacked_cut via4 m4 m5 0.24 $x $y $width $height
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
 
 # ------------------------------------------------------------------------------
 # Device cells
@@ -187,7 +151,7 @@ proc drop {block chan net x y} {
     global track reach
     set yt $track($block,$chan,$net)
     vwire m1 $x $y $yt
-    via1 $x $yt
+    track_via1 $x $yt
     lappend reach($block,$chan,$net) $x
 }
 
@@ -223,7 +187,7 @@ proc draw_tracks {block spines} {
             lappend xs $xspine
             via2 $xspine $track($key)
         }
-        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($key)
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($key) 0.4
     }
 }
 
@@ -384,7 +348,7 @@ rect nwell [expr {$hx - 16.5}] -44.5 [expr {$hx + 16.5}] -12.5
 # the ring is tied to nw at the nw track
 set ring_x [expr {[lindex $dnw 0] - 0.03}]
 mcon $ring_x $track(hv,sd_low,nw)
-via1 $ring_x $track(hv,sd_low,nw)
+track_via1 $ring_x $track(hv,sd_low,nw)
 lappend reach(hv,sd_low,nw) $ring_x
 
 # ra and qb move together, and so do rb and qa: the two pairs are kept apart
