@@ -38,7 +38,7 @@ XBT2  T2_SRC  0 0 VDRV VDRV T2  sky130_fd_sc_hd__buf_2
 * Block under test
 * -----------------------------------------------------------------------------
 
-XC CLK EN CMP T0 T1 T2 PUMP_EN S0 S1 S2 S3 S4 S5 S6 S7 VDD 0 ccp_ctrl
+XC CLK EN CMP T0 T1 T2 PUMP_EN S0 S1 S2 S3 S4 S5 S6 S7 READY VDD 0 ccp_ctrl
 
 * -----------------------------------------------------------------------------
 * Output loads
@@ -56,6 +56,7 @@ CLS4  S4      0  15f
 CLS5  S5      0  15f
 CLS6  S6      0  15f
 CLS7  S7      0  15f
+CLRD  READY   0  10f
 
 * -----------------------------------------------------------------------------
 * Measurements
@@ -176,6 +177,30 @@ if sel_dis_min_v < high
   echo "ctrl: tap lost while EN is low"
 end
 
+* READY rises at the edge (650 ns) that ends the first skipped cycle, the
+* one decided with CMP low at 600 ns, and falls with EN
+let ready_early_max_v = 99
+let ready_on_min_v = -1
+let ready_off_max_v = 99
+let ready_delay_s = -1
+meas tran ready_early_max_v max v(READY) from=20n to=645n
+meas tran ready_on_min_v min v(READY) from=660n to=920n
+meas tran ready_off_max_v max v(READY) from=935n to=1500n
+meas tran ready_delay_s trig v(CLK) val=$&half rise=1 td=640n targ v(READY) val=$&half rise=1 td=600n
+let ready_delay_ns = ready_delay_s * 1e9
+if ready_early_max_v > low
+  let failures = failures + 1
+  echo "ctrl: READY before the first skipped cycle"
+end
+if ready_on_min_v < high | ready_delay_s < 0 | ready_delay_s > 5n
+  let failures = failures + 1
+  echo "ctrl: READY not set by the first skipped cycle"
+end
+if ready_off_max_v > low
+  let failures = failures + 1
+  echo "ctrl: READY not cleared by EN low"
+end
+
 * supply current, clocked with EN low and then static
 let idd_clocked_a = 1
 let idd_static_a = 1
@@ -189,6 +214,7 @@ print vdd_v sel3_v sel_others_v pump_en_off_max_v
 print pump_en_delay_ns pump_en_on_v cmp_delay_ns pump_en_margin_ns
 print pump_en_hold_min_v sel5_v sel_moved_v
 print pump_en_kept_min_v en_off_delay_ns pump_en_dis_max_v sel_dis_min_v
+print ready_early_max_v ready_on_min_v ready_off_max_v ready_delay_ns
 print idd_clocked_ua iq_ua iq_na
 print failures
 .endc

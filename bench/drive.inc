@@ -23,4 +23,5 @@ RREF  REFS VREF 10k
 * ------------------------------------------------------------------------------
 .include build/ccp_ctrl.spice
 .include netlist/ccp_top.spice
-XTOP VDD VSSI CLK EN TR0 TR1 TR2 VREF VOUT ccp_top
+XTOP VDD VSSI CLK EN TR0 TR1 TR2 VREF VOUT READY ccp_top
+CRDY READY VSSI 20f

@@ -2,13 +2,13 @@
 * ccp_top.spice  Regulated 4.0 V gate-drive charge pump
 * ==============================================================================
 
-.subckt ccp_top VDD VSS CLK EN TRIM0 TRIM1 TRIM2 VREF VOUT
+.subckt ccp_top VDD VSS CLK EN TRIM0 TRIM1 TRIM2 VREF VOUT READY
 
 * ------------------------------------------------------------------------------
 * Control and clock path
 * ------------------------------------------------------------------------------
 XCTRL CLK EN CMP TRIM0 TRIM1 TRIM2 PUMP_EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
-+     VDD VSS ccp_ctrl
++     READY VDD VSS ccp_ctrl
 XGEN  CLK PUMP_EN P1 P2 VDD VSS ccp_clkgen
 
 * P1 drives the A plate of stage 1 and the B plate of stage 2

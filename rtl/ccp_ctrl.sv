@@ -8,7 +8,8 @@ module ccp_ctrl (
   input  logic       cmp,
   input  logic [2:0] trim,
   output logic       pump_en,
-  output logic [7:0] sel
+  output logic [7:0] sel,
+  output logic       ready
 );
 
   logic en_meta;
@@ -46,6 +47,21 @@ module ccp_ctrl (
       pump_en <= 1'b0;
     else if (clk)
       pump_en <= cmp & en_sync;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Ready
+  // ---------------------------------------------------------------------------
+
+  // Set at the rising edge that ends the first skipped cycle after enable,
+  // which is the first time the output has reached regulation. The latch is
+  // opaque at that edge, so pump_en still holds the decision of the cycle
+  // that ends. Cleared at once by en low.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      ready <= 1'b0;
+    else if (en_sync && !pump_en)
+      ready <= 1'b1;
   end
 
   // ---------------------------------------------------------------------------

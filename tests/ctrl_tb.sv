@@ -18,6 +18,7 @@ module ctrl_tb;
   logic [2:0] trim = 3'b011;
   logic       pump_en;
   logic [7:0] sel;
+  logic       ready;
 
   int passed = 0;
   int failed = 0;
@@ -29,7 +30,8 @@ module ctrl_tb;
     .cmp     (cmp),
     .trim    (trim),
     .pump_en (pump_en),
-    .sel     (sel)
+    .sel     (sel),
+    .ready   (ready)
   );
 
   always #(HALF) clk = ~clk;
@@ -43,15 +45,15 @@ module ctrl_tb;
       passed++;
     end else begin
       failed++;
-      $error("%s (t = %0t, en = %b, cmp = %b, trim = %0d, pump_en = %b, sel = %b)",
-             what, $time, en, cmp, trim, pump_en, sel);
+      $error("%s (t = %0t, en = %b, cmp = %b, trim = %0d, pump_en = %b, sel = %b, ready = %b)",
+             what, $time, en, cmp, trim, pump_en, sel, ready);
     end
   endtask
 
   task automatic check_known(input string what);
     // XOR reduction is x when any bit is x or z. $isunknown on a concatenation
     // gives wrong answers in Icarus 13, so it is not used here.
-    check({what, ": output unknown"}, (^{pump_en, sel}) !== 1'bx);
+    check({what, ": output unknown"}, (^{pump_en, sel, ready}) !== 1'bx);
   endtask
 
   task automatic check_sel(input string what, input logic [2:0] code);
@@ -81,12 +83,14 @@ module ctrl_tb;
     logic       value;
     logic [2:0] code;
     logic [7:0] sel_before;
+    logic       ready_expected;
 
     // reset with en low for two clocks
     repeat (2) @(posedge clk);
     #(SETTLE);
     check_known("reset");
     check("reset: pump_en set", pump_en === 1'b0);
+    check("reset: ready set", ready === 1'b0);
     check_sel("reset", 3'b011);
 
     // synchroniser latency
@@ -102,12 +106,16 @@ module ctrl_tb;
     check("sync: pump_en just before second edge", pump_en === 1'b0);
     after_rise(SETTLE);
     check("sync: pump_en after second edge", pump_en === 1'b1);
+    check("sync: ready set while pumping", ready === 1'b0);
     check_known("sync");
 
-    // pump_en follows cmp while clk is high and holds while it is low
+    // pump_en follows cmp while clk is high and holds while it is low;
+    // ready rises at the edge that ends the first skipped cycle
+    ready_expected = 1'b0;
     repeat (CYCLES) begin
       value = $urandom(seed) % 2;
       after_rise(1 + $urandom(seed) % 9);
+      check("ready: wrong after the edge", ready === ready_expected);
       cmp = value;
       #(20 - 1);
       check("latch: pump_en does not follow cmp in high phase", pump_en === value);
@@ -115,6 +123,7 @@ module ctrl_tb;
       check("latch: pump_en changed at falling edge", pump_en === value);
       #(HALF - 5 - 11);
       check("latch: pump_en not held in low phase", pump_en === value);
+      ready_expected = ready_expected | !value;
     end
 
     // cmp moving in the low phase must not reach pump_en
@@ -154,6 +163,7 @@ module ctrl_tb;
     en = 1'b0;
     #(SETTLE);
     check("disable: pump_en cleared between edges", pump_en === 1'b1);
+    check("disable: ready not cleared at once", ready === 1'b0);
     #(HALF);
     check("disable: pump_en cleared in the low phase", pump_en === 1'b1);
     after_rise(SETTLE);
@@ -164,6 +174,7 @@ module ctrl_tb;
     repeat (6) begin
       after_rise(SETTLE);
       check("disabled: pump_en set at rising edge", pump_en === 1'b0);
+      check("disabled: ready set", ready === 1'b0);
       check_sel("disabled", trim);
       #(HALF);
       check("disabled: pump_en set in low phase", pump_en === 1'b0);
@@ -184,6 +195,7 @@ module ctrl_tb;
     check("re-enable: pump_en after first edge", pump_en === 1'b0);
     after_rise(SETTLE);
     check("re-enable: pump_en after second edge", pump_en === 1'b1);
+    check("re-enable: ready set while pumping", ready === 1'b0);
 
     // disable in the low phase while pump_en is held high
     after_rise(HALF + 10);
@@ -204,16 +216,27 @@ module ctrl_tb;
     repeat (3) begin
       after_rise(SETTLE);
       check("short en: pump_en set", pump_en === 1'b0);
+      check("short en: ready set", ready === 1'b0);
     end
 
-    // enabled with cmp low stays off
+    // enabled with cmp low stays off and is ready after one skipped cycle
     enable();
     cmp = 1'b0;
+    check("cmp low: ready before the skipped cycle ends", ready === 1'b0);
     repeat (4) begin
       after_rise(20);
       check("cmp low: pump_en set", pump_en === 1'b0);
+      check("cmp low: ready not set", ready === 1'b1);
     end
     check_known("end");
+
+    // ready held through pumped cycles, cleared by en low
+    cmp = 1'b1;
+    after_rise(20);
+    check("ready: lost on a pumped cycle", ready === 1'b1);
+    en = 1'b0;
+    #(SETTLE);
+    check("ready: not cleared by en low", ready === 1'b0);
 
     if (failed > 0) begin
       $fatal(1, "%0d checks failed", failed);
