@@ -22,7 +22,7 @@ CL VOUT VSSI 50p
 +     v(xtop.xs1.pw) v(xtop.xs1.nw)
 +     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
 +     v(xtop.xs2.pw) v(xtop.xs2.nw)
-+     v(EN)
++     v(EN) v(READY)
 .tran 0.5n 11u
 
 .control
@@ -49,6 +49,16 @@ let v90 = 0.9*vfinal
 meas tran t90 when vo=v90 rise=1
 let t90_us = 1e6*(t90 - ten)
 meas tran vmid_min min v(xtop.vmid) from=600n to=11u
+
+* READY at the end of the first skipped cycle; a run that never skips reports
+* the whole run, as t90 does
+let ready_max = 0
+meas tran ready_max max v(READY) from=600n to=11u
+let ready_us = 1e6*(11e-6 - ten)
+if ready_max > vlogic/2
+  meas tran tready when v(READY)={vdd/2} rise=1
+  let ready_us = 1e6*(tready - ten)
+end
 if vfinal < 3.88
   echo "startup: output $&vfinal V at the end of the run, not regulating"
   let t90_us = 1e6*(11e-6 - ten)
@@ -68,6 +78,7 @@ set out2 = VOUT
 print vfinal
 print t90_us
 print vmid_min
+print ready_us
 print drift_mv
 print duty_pct
 print fwd_max_v
