@@ -17,6 +17,7 @@ setup:
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------------------------
 # Main bench
@@ -29,7 +30,7 @@ regulate: setup ctrl
 # Tests
 # ------------------------------------------------------------------------------
 
-unit: setup ctrl-test ctrl-gate-test build/layout/ccp_clkbuf.gds
+unit: setup ctrl-test ctrl-gate-test flow-test build/layout/ccp_clkbuf.gds
 	$(TCLSH) tests/widen_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/pictures_test.tcl
 

@@ -127,13 +127,16 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 
 `make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`, and
 `make layout` draws the finished cells into `build/layout/` with Magic.
+`make flow` places and routes `ccp_ctrl` with the OpenROAD flow into `build/flow/`,
+as described in "ccp_ctrl logic flow", section 1.
 `make pictures` renders each drawn cell from its GDS into `doc/layout_CELL.png`
 with KLayout, in the PDK's layer colours, at 600 pixels on the long side.
 
 ## 6. Tools
 
 The project needs ngspice, Yosys, Icarus Verilog, Magic, Tcl with tcllib, make, the
-sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`. The layout pictures
+sky130A PDK under `PDK_ROOT`, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`
+(`/opt/orfs/flow` if unset) and KLayout, and the sign-off command `signoff`. The layout pictures
 and their unit test also need the KLayout Python module of the interpreter named by
 `PYTHON_EXE` (python3 if unset), which `.ci/setup` installs from PyPI when it is missing. `signoff` is
 the project's sign-off: only a run whose last line is SIGNOFF PASS is signed
@@ -147,9 +150,10 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list,
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top`; the divider's string is typed out by `scripts/gen_divider_string.tcl` |
 | `rtl/` | `ccp_ctrl.sv`, mapped to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` |
+| `flow/` | design configuration, SDC and step scripts of the OpenROAD flow that places and routes `ccp_ctrl`, and its driver `run.tcl` |
 | `bench/` | ngspice decks of every bench |
 | `layout/` | Magic Tcl scripts that draw each finished cell from the PDK's device generators, with their shared drawing procs in `layout/common/` |
 | `scripts/` | Tcl scripts (logic mapping, SPICE writer, widen bench) and the Python script that renders the layout pictures |
 | `signoff/` | sign-off configurations (`ccp.toml` for the whole pump, one of kind analog per drawn cell), locked limits and pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, switch sizing, and the layout pictures that `make pictures` renders |
+| `doc/` | design review, design failures, switch sizing, logic flow, and the layout pictures that `make pictures` renders |
