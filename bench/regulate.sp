@@ -11,7 +11,9 @@ VT0  T0S  0 {vdd}
 VT1  T1S  0 {vdd}
 VT2  T2S  0 0
 .include bench/drive.inc
-IL VOUT VSSI 20u
+.param iload=20u
+.csparam load_a={iload}
+IL VOUT VSSI {iload}
 CL VOUT VSSI 50p
 
 * Start just below regulation, so a pump that cannot hold 20 uA never reads high.
@@ -25,7 +27,7 @@ CL VOUT VSSI 50p
 +     v(xtop.xs2.pw) v(xtop.xs2.nw)
 * Maximum step from a convergence run at tt: 0.5 ns moved vout_mean by 0.1 mV
 * and efficiency by 0.03 points against 0.1 ns, and took a third of the time.
-.tran 0.5n 4.5u
+.tran 0.5n 3.2u
 
 .control
 run
@@ -33,32 +35,53 @@ run
 * output against the IP's own ground, which moves on its bond wire
 let vo = v(VOUT) - v(VSSI)
 
-* regulated output over a settled window, in two halves
-meas tran vout_mean avg vo from=1.5u to=4.5u
-meas tran vh1 avg vo from=1.5u to=3u
-meas tran vh2 avg vo from=3u to=4.5u
-let drift_mv = 1000*abs(vh2 - vh1)
-meas tran vmax max vo from=1.5u to=4.5u
-meas tran vmin min vo from=1.5u to=4.5u
-let ripple_pp = vmax - vmin
+* Mean output and supply current over whole skip periods, from the first
+* burst after 1.2 us to the last one, so that the output capacitors hold the
+* same charge at both ends. Over a fixed window that charge moves the
+* efficiency by several points. A pump that never skips has no burst edges,
+* and the fixed window stands.
+let pump = v(xtop.pump_en) - v(VSSI)
+let rail = v(VDD) - v(VSSI)
+let burst_start = 1.2e-6
+let burst_stop = 3.2e-6
+meas tran burst_start when pump={vdd/2} rise=1 from=1.2u
+meas tran burst_stop when pump={vdd/2} rise=last from=1.2u
+if burst_stop - burst_start < 0.5e-6
+  let burst_start = 1.2e-6
+  let burst_stop = 3.2e-6
+end
+let bursts_us = 1e6*(burst_stop - burst_start)
+meas tran vout_mean avg vo from=$&burst_start to=$&burst_stop
 
-* efficiency against everything the IP draws from the board supply
-meas tran isup avg i(VSUP) from=1.5u to=4.5u
-meas tran vsup avg v(VSUP) from=1.5u to=4.5u
-let efficiency_pct = 100*vout_mean*20e-6/(-isup*vsup)
-meas tran isup_min min i(VSUP) from=1.5u to=4.5u
+* Efficiency against everything the IP draws from the board supply. The
+* comparator trips anywhere within one cycle's droop, so the energy left on
+* the output capacitors (C_OUT and the load, 112.5 pF) at the two ends is
+* counted as delivered.
+meas tran isup avg i(VSUP) from=$&burst_start to=$&burst_stop
+meas tran vsup avg v(VSUP) from=$&burst_start to=$&burst_stop
+meas tran vo_start find vo at=$&burst_start
+meas tran vo_stop find vo at=$&burst_stop
+let p_stored = 0.5*112.5e-12*(vo_stop*vo_stop - vo_start*vo_start)/(burst_stop - burst_start)
+let efficiency_pct = 100*(vout_mean*load_a + p_stored)/(-isup*vsup)
+
+* settling shown by the two halves of the fixed window
+meas tran vh1 avg vo from=1.2u to=2.2u
+meas tran vh2 avg vo from=2.2u to=3.2u
+let drift_mv = 1000*abs(vh2 - vh1)
+meas tran vmax max vo from=1.2u to=3.2u
+meas tran vmin min vo from=1.2u to=3.2u
+let ripple_pp = vmax - vmin
+meas tran isup_min min i(VSUP) from=1.2u to=3.2u
 let ipeak_ma = -1e3*isup_min
 
 * share of cycles pumped; a pump that cannot hold the load never skips
-let pump = v(xtop.pump_en) - v(VSSI)
-let rail = v(VDD) - v(VSSI)
-meas tran pumping avg pump from=1.5u to=4.5u
-meas tran vlogic avg rail from=1.5u to=4.5u
+meas tran pumping avg pump from=1.2u to=3.2u
+meas tran vlogic avg rail from=1.2u to=3.2u
 let duty_pct = 100*pumping/vlogic
 
 * largest junction forward bias in both stages
-let window_start = 1.5e-6
-let window_stop = 4.5e-6
+let window_start = 1.2e-6
+let window_stop = 3.2e-6
 set st1 = xtop.xs1
 set in1 = VDD
 set out1 = xtop.vmid
@@ -73,6 +96,12 @@ print efficiency_pct
 print drift_mv
 print ipeak_ma
 print duty_pct
+print bursts_us
 print fwd_max_v
+
+* ripple curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata regulate.dat vo
 .endc
 .end

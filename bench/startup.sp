@@ -82,5 +82,12 @@ print ready_us
 print drift_mv
 print duty_pct
 print fwd_max_v
+
+* start-up curves for the datasheet
+let vmid = v(xtop.vmid) - v(VSSI)
+let ready = v(READY) - v(VSSI)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vo vmid ready
 .endc
 .end

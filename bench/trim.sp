@@ -19,7 +19,7 @@ CL VOUT VSSI 50p
 +   v(xtop.xs1.pw)=0.9 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={3.60-vdd} v(xtop.xs2.nw)={2*vdd+0.9}
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
-.tran 0.1n 13.1u
+.tran 0.5n 13.1u
 
 .control
 run
@@ -57,5 +57,10 @@ print vout_code6
 print vout_code7
 print step_min
 print step_max
+
+* staircase for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat vo
 .endc
 .end

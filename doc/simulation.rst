@@ -49,8 +49,64 @@ A 1 ns step was also run on the regulate deck. It moved vout_mean by 5.4 mV
 and efficiency by 3.9 points, because the supply current peaks are only a
 few tenths of a nanosecond wide, so 0.5 ns was kept.
 
-The trim deck is the regulate loop stepped through the eight codes and
-takes the same 0.5 ns step; no 0.1 ns run of it was made. The pump deck
-keeps its 0.05 ns step, because its reverse charge is integrated over the
-plate edges themselves (0.14 to 0.23 ns); no convergence run of it was
-made.
+The convergence runs of the idle and reenable decks above were made on
+copies of the decks; the committed idle, reenable and trim decks kept a
+0.1 ns step through commit 1fd3ae1, and took 430 to 770 s each in CI. They now
+run at 0.5 ns. The trim deck at 0.5 ns, against the same deck at 0.1 ns in
+the CI run of 3c41a62 (extracted core, tt), gave the codes within 0.2 mV,
+step_min 94.81 and 94.79 mV, step_max 109.15 and 109.14 mV, in 463 s of
+processor time against 771 s. The reenable deck, shortened as below, gave
+reenable_delay_ns 110.84 and vout_after 3.9978 V against 110.81 and 3.9977 V.
+
+The pump deck keeps its 0.05 ns step, because its reverse charge is
+integrated over the plate edges themselves (0.14 to 0.23 ns); no
+convergence run of it was made.
+
+2. Measuring windows
+====================
+
+The regulated output is a limit cycle of bursts and skipped cycles, and the
+output capacitors (C_OUT and the 50 pF load, 112.5 pF) hold a different
+charge at each instant of it. A mean over a fixed window therefore depends
+on where the window cuts the cycle. The efficiency moves most, because a
+ripple of 143 mV at ff_hot stores or releases up to 64 pJ against the
+240 pJ delivered in 3 us.
+
+The regulate deck now runs 3.2 us and takes its mean output, supply
+current and efficiency from the first burst after 1.2 us to the last one.
+A burst starts at the first clock edge after the output has drooped below
+the threshold, so the output is within one cycle's droop (18 mV) at both
+ends, and the energy difference that remains is counted as delivered. Ripple,
+duty, peak current and the junction rows keep the fixed window from 1.2 to
+3.2 us. The table below compares it with the fixed 1.5 to 4.5 us window of
+the CI run of 3c41a62 (extracted core, tt, ss_cold, ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Figure
+     - Fixed window 1.5 to 4.5 us
+     - Burst window, 3.2 us run
+   * - vout_mean (V)
+     - 3.9983, 3.9862, 4.0284
+     - 3.9971, 3.9857, 4.0302
+   * - ripple_pp (V)
+     - 0.0958, 0.0846, 0.1427
+     - 0.0957, 0.0831, 0.1427
+   * - efficiency_pct
+     - 46.7, 54.5, 44.9
+     - 46.9, 51.7, 39.6
+
+A fixed 1.2 to 3.2 us window on the same runs gave efficiency 48.4, 55.5 and
+38.3 %, which shows the size of the error that the burst window removes.
+
+With no load a skip period lasts about 5 us. The idle deck starts just
+above the threshold, runs 8 us and averages the supply current from the
+start of the first burst to the start of the last, where the output is
+within 4 mV of the threshold. Started 20 mV lower, the first burst began
+10 mV below the others and the figures were 32.6, 29.2 and 40.5 uA at tt,
+ss_cold and ff_hot; the fixed 2 to 8 us window of the CI run of 3c41a62 had
+read 25.4, 27.1 and 37.0 uA, with one burst or none inside it. The reenable deck disables from 1 to 4 us and
+takes the recovered output from 6 to 7.5 us, 2 us after the re-enable as
+before.
