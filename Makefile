@@ -18,6 +18,8 @@ setup:
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
+include mk/logic.mk
 
 # ------------------------------------------------------------------------------
 # Main bench
@@ -30,8 +32,9 @@ regulate: setup ctrl
 # Tests
 # ------------------------------------------------------------------------------
 
-unit: setup ctrl-test ctrl-gate-test flow-test build/layout/ccp_clkbuf.gds
+unit: setup ctrl-test ctrl-gate-test flow-test logic build/layout/ccp_clkbuf.gds
 	$(TCLSH) tests/widen_test.tcl
+	$(TCLSH) tests/model_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/pictures_test.tcl
 
 test: setup ctrl layout unit

@@ -1,0 +1,221 @@
+// =============================================================================
+// ccp_pump.sv  Real-number model of the ccp pump, divider and comparator
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module ccp_pump #(
+  // Defaults from the model bench at tt
+  // Stage 1, VDD to VMID
+  parameter real A1      = 0.98685,
+  parameter real C1      = 10.345e-12,
+  parameter real QREV1   = 68.12e-15,
+  parameter real QIN1    = -3.74e-15,
+  parameter real QBP1    = 773.0e-15,
+  // Stage 2, VMID to VOUT
+  parameter real A2      = 0.98835,
+  parameter real C2      = 10.141e-12,
+  parameter real QREV2   = 57.37e-15,
+  parameter real QIN2    = -3.22e-15,
+  parameter real QBP2    = 745.7e-15,
+  // Clock path, replicas and comparator
+  parameter real QCLK    = 156.9e-15,
+  parameter real IIDLE   = 17.60e-6,
+  // Output
+  parameter real CTOTAL  = 112.65e-12,
+  parameter real RDIV    = 1.1179e6,
+  // Divider and comparator
+  parameter real RATIO0  = 0.32836,
+  parameter real RATIO1  = 0.31876,
+  parameter real RATIO2  = 0.31023,
+  parameter real RATIO3  = 0.30171,
+  parameter real RATIO4  = 0.29424,
+  parameter real RATIO5  = 0.28678,
+  parameter real RATIO6  = 0.27932,
+  parameter real RATIO7  = 0.27292,
+  parameter real VREF    = 1.2,
+  parameter real VOFFSET = 1.215e-3
+) (
+  input  logic       clk,
+  input  logic       pump_en,
+  input  logic [7:0] sel,
+  input  real        vdd,
+  input  real        iload,
+  output logic       cmp,
+  output real        vout,
+  output real        vmid,
+  output real        idd
+);
+
+  // Set at declaration, so that a load change at time 0 finds them
+  real a1      = A1;
+  real c1      = C1;
+  real qrev1   = QREV1;
+  real qin1    = QIN1;
+  real qbp1    = QBP1;
+  real a2      = A2;
+  real c2      = C2;
+  real qrev2   = QREV2;
+  real qin2    = QIN2;
+  real qbp2    = QBP2;
+  real qclk    = QCLK;
+  real iidle   = IIDLE;
+  real ctotal  = CTOTAL;
+  real rdiv    = RDIV;
+  real vref    = VREF;
+  real voffset = VOFFSET;
+  real tick_ns = 0.0;
+  real ratio [0:7];
+
+  real  t_last   = 0.0;
+  real  t_period = 0.0;
+  real  load_now = 0.0;
+  real  q_supply = 0.0;
+  logic flipped  = 1'b0;
+
+  // ---------------------------------------------------------------------------
+  // Parameters, each replaced by a plusarg of its name in lower case
+  // ---------------------------------------------------------------------------
+
+  function automatic real given(input string name, input real value);
+    real found;
+    if ($value$plusargs({name, "=%f"}, found))
+      return found;
+    return value;
+  endfunction
+
+  initial begin
+    a1       = given("a1", a1);
+    c1       = given("c1", c1);
+    qrev1    = given("qrev1", qrev1);
+    qin1     = given("qin1", qin1);
+    qbp1     = given("qbp1", qbp1);
+    a2       = given("a2", a2);
+    c2       = given("c2", c2);
+    qrev2    = given("qrev2", qrev2);
+    qin2     = given("qin2", qin2);
+    qbp2     = given("qbp2", qbp2);
+    qclk     = given("qclk", qclk);
+    iidle    = given("iidle", iidle);
+    ctotal   = given("ctotal", ctotal);
+    rdiv     = given("rdiv", rdiv);
+    vref     = given("vref", vref);
+    voffset  = given("voffset", voffset);
+    tick_ns  = given("tick_ns", tick_ns);
+    ratio[0] = given("ratio0", RATIO0);
+    ratio[1] = given("ratio1", RATIO1);
+    ratio[2] = given("ratio2", RATIO2);
+    ratio[3] = given("ratio3", RATIO3);
+    ratio[4] = given("ratio4", RATIO4);
+    ratio[5] = given("ratio5", RATIO5);
+    ratio[6] = given("ratio6", RATIO6);
+    ratio[7] = given("ratio7", RATIO7);
+
+    vout = 0.0;
+    vmid = 0.0;
+    idd  = 0.0;
+    cmp  = 1'b0;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Discharge through the divider and the load
+  // ---------------------------------------------------------------------------
+
+  // dVOUT/dt = -(I + VOUT/R)/C, exact over the time since the last update.
+  // The share of the way to the final value is taken from its series when
+  // small, because 1 - exp(-x) loses its digits there and the large R of a
+  // test would then drift the output. The load sinks no current below ground.
+  task automatic discharge;
+    real x;
+    real share;
+    x = ($realtime - t_last) * 1e-9 / (rdiv * ctotal);
+    if (x < 1e-4)
+      share = x * (1.0 - x / 2.0 + x * x / 6.0);
+    else
+      share = 1.0 - $exp(-x);
+    vout = vout * (1.0 - share) - load_now * rdiv * share;
+    if (vout < 0.0)
+      vout = 0.0;
+    t_last = $realtime;
+  endtask
+
+  // The load current in force since the last update is used up to now
+  always @(iload) begin
+    discharge;
+    load_now = iload;
+  end
+
+  initial begin
+    #0;
+    if (tick_ns > 0.0)
+      forever #(tick_ns) discharge;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Packet
+  // ---------------------------------------------------------------------------
+
+  // Each stage delivers C (VIN + A VDD - VOUT) - QREV and draws QIN more than
+  // it delivers. VMID carries no charge of its own, so the packet of stage 1
+  // is the input packet of stage 2.
+  task automatic packet;
+    real q1;
+    real q2;
+    vmid = (c1 * (1.0 + a1) * vdd - qrev1 + c2 * (vout - a2 * vdd) + qrev2 - qin2)
+           / (c1 + c2);
+    q1 = c1 * ((1.0 + a1) * vdd - vmid) - qrev1;
+    q2 = c2 * (vmid + a2 * vdd - vout) - qrev2;
+    vout = vout + q2 / ctotal;
+    q_supply = q_supply + (q1 + qin1) + (q1 + qbp1) + (q2 + qbp2) + qclk;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Comparator and phases
+  // ---------------------------------------------------------------------------
+
+  function automatic real tap_ratio(input logic [7:0] code);
+    case (code)
+      8'b0000_0001: return ratio[0];
+      8'b0000_0010: return ratio[1];
+      8'b0000_0100: return ratio[2];
+      8'b0000_1000: return ratio[3];
+      8'b0001_0000: return ratio[4];
+      8'b0010_0000: return ratio[5];
+      8'b0100_0000: return ratio[6];
+      8'b1000_0000: return ratio[7];
+      default:      return -1.0;
+    endcase
+  endfunction
+
+  // TAP is sampled before the packet of the same edge moves VOUT. Its 4 ns
+  // time constant is left out, because the last packet lies 50 ns back.
+  // With no tap or several taps closed, CMP is unknown.
+  always @(posedge clk) begin
+    real ratio_now;
+    discharge;
+    ratio_now = tap_ratio(sel);
+    if (ratio_now < 0.0)
+      cmp <= 1'bx;
+    else
+      cmp <= (ratio_now * vout < vref + voffset);
+    if (flipped) begin
+      packet;
+      flipped = 1'b0;
+    end
+    if (t_period > 0.0)
+      idd = q_supply / (($realtime - t_period) * 1e-9) + iidle;
+    q_supply = 0.0;
+    t_period = $realtime;
+  end
+
+  // Phases flip at the falling edge while PUMP_EN is high, and back at the
+  // next rising edge
+  always @(negedge clk) begin
+    discharge;
+    if (pump_en === 1'b1) begin
+      packet;
+      flipped = 1'b1;
+    end
+  end
+
+endmodule

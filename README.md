@@ -125,7 +125,8 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 | `make regulate` | builds the controller netlist and runs the main bench (regulation at the typical corner) |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
-`make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`, and
+`make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`,
+`make model-records` reruns the closed-loop records of the pump model in `doc/model.rst`, and
 `make layout` draws the finished cells into `build/layout/` with Magic.
 `make flow` places and routes `ccp_ctrl` with the OpenROAD flow into `build/flow/`,
 as described in "ccp_ctrl logic flow", section 1.
@@ -150,10 +151,11 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list,
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top`; the divider's string is typed out by `scripts/gen_divider_string.tcl` |
 | `rtl/` | `ccp_ctrl.sv`, mapped to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` |
+| `model/` | real-number SystemVerilog model of the pump, divider and comparator, and its testbenches |
 | `flow/` | design configuration, SDC and step scripts of the OpenROAD flow that places and routes `ccp_ctrl`, and its driver `run.tcl` |
 | `bench/` | ngspice decks of every bench |
 | `layout/` | Magic Tcl scripts that draw each finished cell from the PDK's device generators, with their shared drawing procs in `layout/common/` |
-| `scripts/` | Tcl scripts (logic mapping, SPICE writer, widen bench) and the Python script that renders the layout pictures |
+| `scripts/` | Tcl scripts (logic mapping, SPICE writer, widen, model and logic benches, datasheet curves) and the Python script that renders the layout pictures |
 | `signoff/` | sign-off configurations (`ccp.toml` for the whole pump, one of kind analog per drawn cell), locked limits and pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, switch sizing, logic flow, and the layout pictures that `make pictures` renders |
+| `doc/` | datasheet, design review, design failures, simulation settings, switch sizing, pump model, logic bench, logic flow, and the layout pictures and datasheet curves |
