@@ -37,10 +37,23 @@ unit: setup ctrl-test ctrl-gate-test flow-test logic build/layout/ccp_clkbuf.gds
 	$(TCLSH) tests/model_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/pictures_test.tcl
 
+# The drawn cells' own configurations are small, so they run beside the
+# whole pump and print when it is done.
+CELL_CONFIGS := $(filter-out signoff/ccp.toml,$(CONFIGS))
+
 test: setup ctrl layout unit
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/test
+	@status=0; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/test/$$name.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run signoff/ccp.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do \
+	  cat build/test/$$(basename $$config .toml).txt; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Recorded runs

@@ -29,7 +29,7 @@ let vo = v(VOUT) - v(VSSI)
 
 * Supply current over whole skip periods, from the start of the first burst
 * to the start of the last. A burst starts at the first clock edge after the
-* output has drooped below the threshold, which at no load is within 4 mV of
+* output has drooped below the threshold, which at no load is within 8 mV of
 * the threshold every time, so the output holds the same charge at both ends.
 * A skip period lasts about 5 us here; a run with fewer than two bursts falls
 * back to the fixed window from 1.5 us.

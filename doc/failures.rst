@@ -145,3 +145,29 @@ junction forward bias):
 
 Open: the start-up row and the regulating share of start-up are missed at
 ss_cold and stand in the pending list with their figures.
+
+10. Efficiency and no-load current read from the cut of the window
+------------------------------------------------------------------
+
+The regulate bench took its efficiency over a fixed window, and the output
+capacitors (112.5 pF) hold a different charge wherever a window cuts the
+skip cycle. At ff_hot, where the ripple is 143 mV, the same run read 38.3 %
+over 1.2 to 3.2 us and 44.9 % over 1.5 to 4.5 us. The idle bench had the
+same fault with only one burst or none in its window, because a skip
+period without load lasts about 5 us. Fix: both benches average from the
+start of one burst to the start of a later one, where the output sits
+within one cycle's droop of the threshold, and the regulate bench counts
+the energy difference that remains as delivered (section 2 of the
+simulation settings). Efficiency at ff_hot now reads 38 to 40 %, and the
+no-load current at ff_hot 39.5 uA against 37.0 uA.
+
+11. A divider fault stopped the model bench instead of failing a row
+---------------------------------------------------------------------
+
+The model fit refused divider ratios that were out of order, so a tap
+switch wired to the wrong tap stopped the model bench with an error, which
+is not a caught fault. The ratios were also read on the string's own tap
+nodes, where a fault in the tap switches does not show. Fix: the stage
+bench steps SEL through the codes and reads each ratio at TAP, through its
+switch, and the fit carries any ratio between 0 and 1 into the model, whose
+closed-loop trim steps at every corner are held to the trim step limits.

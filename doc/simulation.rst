@@ -72,41 +72,52 @@ on where the window cuts the cycle. The efficiency moves most, because a
 ripple of 143 mV at ff_hot stores or releases up to 64 pJ against the
 240 pJ delivered in 3 us.
 
-The regulate deck now runs 3.2 us and takes its mean output, supply
-current and efficiency from the first burst after 1.2 us to the last one.
-A burst starts at the first clock edge after the output has drooped below
-the threshold, so the output is within one cycle's droop (18 mV) at both
-ends, and the energy difference that remains is counted as delivered. Ripple,
-duty, peak current and the junction rows keep the fixed window from 1.2 to
-3.2 us. The table below compares it with the fixed 1.5 to 4.5 us window of
-the CI run of 3c41a62 (extracted core, tt, ss_cold, ff_hot).
+The regulate deck takes its mean output, supply current and efficiency from
+the first burst after the settling time to the last one. A burst starts at
+the first clock edge after the output has drooped below the threshold, so
+the output is within one cycle's droop (18 mV) at both ends, and the energy
+difference that remains is counted as delivered. Ripple, duty, peak current
+and the junction rows keep a fixed window. The table below compares three
+runs at tt, ss_cold and ff_hot on the extracted core: the fixed 1.5 to
+4.5 us window of the CI run of 3c41a62 (start at 3.90 V), the burst window
+of a 3.2 us run from 3.90 V with 1.2 us to settle (commit bdc1c19), and the
+burst window of the committed 2.6 us run from 3.97 V with 1.0 us to settle.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 39 39
+   :widths: 19 27 27 27
 
    * - Figure
-     - Fixed window 1.5 to 4.5 us
-     - Burst window, 3.2 us run
+     - Fixed, 4.5 us run
+     - Burst, 3.2 us run
+     - Burst, 2.6 us run
    * - vout_mean (V)
      - 3.9983, 3.9862, 4.0284
      - 3.9971, 3.9857, 4.0302
+     - 4.0021, 3.9881, 4.0252
    * - ripple_pp (V)
      - 0.0958, 0.0846, 0.1427
      - 0.0957, 0.0831, 0.1427
+     - 0.0952, 0.0831, 0.1427
    * - efficiency_pct
      - 46.7, 54.5, 44.9
      - 46.9, 51.7, 39.6
+     - 46.6, 51.7, 38.3
 
-A fixed 1.2 to 3.2 us window on the same runs gave efficiency 48.4, 55.5 and
-38.3 %, which shows the size of the error that the burst window removes.
+A fixed 1.2 to 3.2 us window on the 3.2 us runs gave efficiency 48.4, 55.5
+and 38.3 %, which shows the size of the error that the burst window
+removes. The 2.6 us run holds one to three skip periods in its window, and
+its means lie within 5 mV and 1.3 points of the longer run. It takes about
+70 s of processor time against 115 s, which matters because the regulate
+deck runs 33 times in a sign-off (30 of them mismatch samples).
 
 With no load a skip period lasts about 5 us. The idle deck starts just
 above the threshold, runs 8 us and averages the supply current from the
 start of the first burst to the start of the last, where the output is
-within 4 mV of the threshold. Started 20 mV lower, the first burst began
-10 mV below the others and the figures were 32.6, 29.2 and 40.5 uA at tt,
-ss_cold and ff_hot; the fixed 2 to 8 us window of the CI run of 3c41a62 had
+within 8 mV of the threshold. In the sign-off run of commit 68ab3c4 it
+read 32.3, 28.5 and 39.5 uA at tt, ss_cold and ff_hot. Started 10 mV lower,
+the first burst began 10 mV below the others and the figures were 32.6,
+29.2 and 40.5 uA; the fixed 2 to 8 us window of the CI run of 3c41a62 had
 read 25.4, 27.1 and 37.0 uA, with one burst or none inside it. The reenable deck disables from 1 to 4 us and
 takes the recovered output from 6 to 7.5 us, 2 us after the re-enable as
 before.
