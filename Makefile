@@ -20,6 +20,7 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/logic.mk
+include mk/datasheet.mk
 
 # ------------------------------------------------------------------------------
 # Main bench

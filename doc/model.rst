@@ -64,8 +64,8 @@ idd           output     supply current over the last clock period (A, real)
 Each parameter has a default equal to its tt fit and is replaced at run
 time by the plusarg of its name in lower case (``+c1=10.3e-12``). The model
 bench writes the plusargs of each corner into ``build/model/CORNER.args``.
-The table gives the fits of ``signoff sim signoff/ccp.toml model`` at each
-corner, on the working tree of commit 3c41a62.
+The table gives the fits of the model bench in ``signoff run
+signoff/ccp.toml`` at commit 68ab3c4.
 
 =======  ========================================  ======  =======  =======  =======
 Name     Meaning                                   Unit    tt       ss_cold  ff_hot
@@ -83,10 +83,10 @@ QBP2     driver charge over output, stage 2        fC      746      608      873
 QCLK     clock generator charge a packet           fC      157      135      194
 IIDLE    supply current while skipping             uA      17.60    15.36    25.33
 CTOTAL   C_OUT, load and wire capacitance          pF      112.65   105.50   120.18
-RDIV     divider string                            Mohm    1.1179   1.2238   1.0212
-RATIO0   tap over VOUT, code 0                             0.32836  0.32853  0.32804
-RATIO3   tap over VOUT, code 3                             0.30171  0.30178  0.30158
-RATIO7   tap over VOUT, code 7                             0.27292  0.27288  0.27301
+RDIV     divider string                            Mohm    1.1183   1.2243   1.0215
+RATIO0   TAP over VOUT, code 0                             0.32787  0.32787  0.32825
+RATIO3   TAP over VOUT, code 3                             0.30169  0.30175  0.30170
+RATIO7   TAP over VOUT, code 7                             0.27298  0.27294  0.27307
 VOFFSET  trip point of TAP above VREF              mV      1.215    1.220    1.214
 =======  ========================================  ======  =======  =======  =======
 
@@ -106,7 +106,8 @@ on a source stepped through three levels below the ideal output. It reads
 the output, input, driver and clock-generator currents, and the reverse
 charge of the four main switches, over three cycles at each level, and
 the supply currents over three idle cycles. The same run gives the divider
-ratios (string on 4.0 V), the comparator trip point (TAP ramped 2 mV a
+ratios (string on 4.0 V, SEL stepped through the codes and each ratio read
+at TAP, through its own switch), the comparator trip point (TAP ramped 2 mV a
 cycle across VREF), and the capacitance of the output reservoir (on a
 ramp). A line through the three packets of each stage gives C and the
 intercept, and the mean reverse charge splits the intercept into A and
@@ -159,24 +160,24 @@ supply.
 Load    tt                   ss_cold              ff_hot
 uA      V / % / uA           V / % / uA           V / % / uA
 ======  ===================  ===================  ===================
-0       4.0367 / 0 / 30.9    4.0085 / 0 / 26.9    4.0691 / 0 / 38.9
-5       4.0298 / 25.2 / 44.4 4.0027 / 28.6 / 43.3 4.0635 / 19.6 / 52.5
-10      4.0289 / 35.9 / 62.3 3.9974 / 41.3 / 59.8 4.0579 / 28.1 / 72.9
-15      4.0214 / 44.1 / 75.9 3.9949 / 48.5 / 76.3 4.0524 / 37.6 / 81.6
-20      4.0165 / 47.4 / 94.2 3.9922 / 51.7 / 95.3 4.0411 / 40.5 / 100.8
-25      4.0124 / 49.5 / 112  3.9927 / 55.2 / 112  4.0430 / 42.7 / 120
-30      4.0079 / 52.9 / 126  3.9913 / 57.6 / 128  4.0395 / 45.3 / 135
-35      4.0074 / 54.4 / 143  3.9868 / 59.2 / 145  4.0342 / 47.8 / 149
-40      4.0115 / 56.5 / 158  3.9778 / 61.0 / 161  4.0210 / 49.6 / 164
+0       4.0360 / 0 / 30.9    4.0087 / 0 / 26.9    4.0677 / 0 / 38.9
+5       4.0301 / 25.2 / 44.4 4.0028 / 28.6 / 43.3 4.0621 / 19.5 / 52.5
+10      4.0289 / 35.9 / 62.3 3.9982 / 41.3 / 59.7 4.0558 / 28.1 / 73.0
+15      4.0216 / 44.1 / 75.9 3.9966 / 47.5 / 78.0 4.0507 / 37.6 / 81.6
+20      4.0166 / 47.4 / 94.2 3.9927 / 51.7 / 95.3 4.0412 / 40.5 / 101
+25      4.0115 / 49.5 / 113  3.9927 / 55.2 / 112  4.0414 / 42.7 / 120
+30      4.0080 / 52.9 / 126  3.9925 / 57.7 / 128  4.0372 / 45.2 / 135
+35      4.0095 / 54.0 / 144  3.9867 / 59.2 / 145  4.0318 / 47.7 / 149
+40      4.0115 / 56.5 / 158  3.9777 / 61.0 / 161  4.0193 / 49.5 / 164
 ======  ===================  ===================  ===================
 
 At 20 uA the model pumps 17 % of cycles at tt, 33 % at ss_cold and 11 %
-at ff_hot, and at 40 uA 31, 62 and 21 %. Against the whole-circuit
-transistor runs of the project overview (section 3), the model's output
-at 20 uA is 18 mV high at tt, its efficiency there 0.7 points high and
-its no-load supply current 5.5 uA high. Its ripple (105 to 169 mV at
-20 uA) exceeds the transistors' (85 to 143 mV), because the packets of a
-regulating loop are larger than those of the fit.
+at ff_hot, and at 40 uA 31, 62 and 20 %. Against the whole-circuit transistor runs of
+the sign-off at commit 68ab3c4, the model's output at 20 uA is 20 mV high
+at tt (4.0166 against 3.9971 V), its efficiency there 0.5 points high and
+its no-load supply current 1.4 uA low (30.9 against 32.3 uA). Its ripple
+(105 to 169 mV at 20 uA) exceeds the transistors' (83 to 143 mV), because
+the packets of a regulating loop are larger than those of the fit.
 
 5.2 Trim over supply
 --------------------
@@ -191,15 +192,15 @@ demand.
 =========  =======  ========  ========  ========  ============
 Corner     VDD (V)  Code 0 V  Code 3 V  Code 7 V  Code 7 duty
 =========  =======  ========  ========  ========  ============
-tt         1.62     3.6884    4.0024    4.4037    56 %
-tt         1.80     3.7095    4.0165    4.4235    25 %
-tt         1.98     3.7297    4.0404    4.4409    16 %
-ss_cold    1.62     3.6746    3.9922    4.4020    67 %
-ss_cold    1.80     3.6916    4.0054    4.4247    30 %
-ss_cold    1.98     3.7152    4.0274    4.4326    19 %
-ff_hot     1.62     3.6923    3.9913    4.4009    52 %
-ff_hot     1.80     3.7216    4.0215    4.4202    22 %
-ff_hot     1.98     3.7392    4.0411    4.4451    14 %
+tt         1.62     3.6958    4.0024    4.4026    56 %
+tt         1.80     3.7103    4.0166    4.4217    24 %
+tt         1.98     3.7363    4.0412    4.4413    16 %
+ss_cold    1.62     3.6827    3.9927    4.4021    67 %
+ss_cold    1.80     3.6916    4.0059    4.4229    30 %
+ss_cold    1.98     3.7199    4.0248    4.4326    19 %
+ff_hot     1.62     3.6905    3.9913    4.4003    50 %
+ff_hot     1.80     3.7159    4.0174    4.4191    22 %
+ff_hot     1.98     3.7393    4.0412    4.4417    15 %
 =========  =======  ========  ========  ========  ============
 
 Each fit was made at its corner's supply. Away from it, only A x VDD
@@ -215,18 +216,18 @@ and the extremes over the whole step, including its transient.
 =========  =======  ========  ========  ========  ======
 Corner     Load uA  Mean V    Min V     Max V     Duty %
 =========  =======  ========  ========  ========  ======
-tt         0        4.0367    3.9768    4.0993    3
-tt         20       4.0163    3.9505    4.0828    17
-tt         40       4.0112    3.9238    4.1189    31
-tt         20       4.0158    3.9503    4.0827    17
-ss_cold    0        4.0085    3.9759    4.0415    5
-ss_cold    20       3.9918    3.9491    4.0538    33
-ss_cold    40       3.9785    3.9208    4.0274    61
-ss_cold    20       3.9926    3.9484    4.0538    33
-ff_hot     0        4.0691    3.9787    4.1559    2
-ff_hot     20       4.0412    3.9566    4.1301    11
-ff_hot     40       4.0232    3.9288    4.1253    21
-ff_hot     20       4.0435    3.9576    4.1378    11
+tt         0        4.0360    3.9769    4.0994    3
+tt         20       4.0164    3.9507    4.0830    17
+tt         40       4.0113    3.9244    4.1195    31
+tt         20       4.0161    3.9507    4.0830    17
+ss_cold    0        4.0087    3.9762    4.0418    5
+ss_cold    20       3.9925    3.9491    4.0540    35
+ss_cold    40       3.9778    3.9208    4.0437    61
+ss_cold    20       3.9925    3.9397    4.0540    34
+ff_hot     0        4.0677    3.9773    4.1544    2
+ff_hot     20       4.0417    3.9569    4.1321    11
+ff_hot     40       4.0202    3.9272    4.1240    21
+ff_hot     20       4.0414    3.9563    4.1267    11
 =========  =======  ========  ========  ========  ======
 
 6. Limits of the model

@@ -17,7 +17,7 @@ holds its output near IN minus a threshold at start-up.
  CLK ──┬──────────────────────────────┬──────────────────┐
  EN ──►│ ccp_ctrl (logic) ◄── CMP ────┤ ccp_comparator   │◄── VREF 1.2 V
  TRIM ►│ sync, PUMP_EN latch,         │ preamp, StrongARM│
-       │ tap decode                   │ SR latch         │◄── TAP
+       │ tap decode, READY ──► READY  │ SR latch         │◄── TAP
        │PUMP_EN        │SEL[7:0]      └──────────────────┘      ▲
        ▼               ▼                                        │
  ccp_clkgen          ccp_divider (res_high_po string, 8 TGs) ───┘
@@ -43,9 +43,11 @@ The top cell `ccp_top` (`netlist/ccp_top.spice`) has these ports.
 | TRIM0..TRIM2 | input | output code, 3'b011 gives 4.0 V; a change is taken at the next clock |
 | VREF | input | 1.2 V reference, gate load only |
 | VOUT | output | regulated output, 3.7 to 4.4 V by code |
+| READY | output | high from the rising CLK edge that ends the first skipped cycle after enable, which is the first time VOUT reaches regulation; cleared at once by EN low |
 
-With EN low and CLK running, the replica doublers of the well rails keep running and draw a
-small current, which has not been measured; stopping CLK stops them. READY is not built yet.
+With EN low and CLK running, the replica doublers of the well rails keep running; stopping CLK
+stops them. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics over the
+corners, the trim table at each corner, the timing of EN, TRIM and READY, and the curves.
 
 ## 3. Results
 
@@ -132,12 +134,16 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 as described in "ccp_ctrl logic flow", section 1.
 `make pictures` renders each drawn cell from its GDS into `doc/layout_CELL.png`
 with KLayout, in the PDK's layer colours, at 600 pixels on the long side.
+`make logic-bench` runs the logic bench and reset test around the pump model into
+`build/logic/`, and `make datasheet` reruns the benches behind the datasheet curves and
+draws them into `doc/datasheet_*.png` with gnuplot.
 
 ## 6. Tools
 
 The project needs ngspice, Yosys, Icarus Verilog, Magic, Tcl with tcllib, make, the
 sky130A PDK under `PDK_ROOT`, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`
-(`/opt/orfs/flow` if unset) and KLayout, and the sign-off command `signoff`. The layout pictures
+(`/opt/orfs/flow` if unset) and KLayout, and the sign-off command `signoff`. `make datasheet`
+also needs gnuplot, which CI does not run. The layout pictures
 and their unit test also need the KLayout Python module of the interpreter named by
 `PYTHON_EXE` (python3 if unset), which `.ci/setup` installs from PyPI when it is missing. `signoff` is
 the project's sign-off: only a run whose last line is SIGNOFF PASS is signed
