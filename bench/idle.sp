@@ -35,12 +35,12 @@ let vo = v(VOUT) - v(VSSI)
 * back to the fixed window from 1.5 us.
 let pump = v(xtop.pump_en) - v(VSSI)
 let burst_start = 1.5e-6
-let burst_stop = 8e-6
+let burst_stop = 7.99e-6
 meas tran burst_start when pump={vdd/2} rise=1 from=0.3u
 meas tran burst_stop when pump={vdd/2} rise=last from=0.3u
 if burst_stop - burst_start < 0.5e-6
   let burst_start = 1.5e-6
-  let burst_stop = 8e-6
+  let burst_stop = 7.99e-6
 end
 meas tran vo_start find vo at=$&burst_start
 meas tran vo_stop find vo at=$&burst_stop

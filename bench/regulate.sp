@@ -28,7 +28,7 @@ CL VOUT VSSI 50p
 +     v(xtop.xs2.pw) v(xtop.xs2.nw)
 * Maximum step from a convergence run at tt: 0.5 ns moved vout_mean by 0.1 mV
 * and efficiency by 0.03 points against 0.1 ns, and took a third of the time.
-.tran 0.5n 2.6u
+.tran 0.5n 2.8u
 
 .control
 run
@@ -44,12 +44,12 @@ let vo = v(VOUT) - v(VSSI)
 let pump = v(xtop.pump_en) - v(VSSI)
 let rail = v(VDD) - v(VSSI)
 let burst_start = 1.0e-6
-let burst_stop = 2.6e-6
+let burst_stop = 2.79e-6
 meas tran burst_start when pump={vdd/2} rise=1 from=1.0u
 meas tran burst_stop when pump={vdd/2} rise=last from=1.0u
 if burst_stop - burst_start < 0.5e-6
   let burst_start = 1.0e-6
-  let burst_stop = 2.6e-6
+  let burst_stop = 2.79e-6
 end
 let bursts_us = 1e6*(burst_stop - burst_start)
 meas tran vout_mean avg vo from=$&burst_start to=$&burst_stop
@@ -66,23 +66,23 @@ let p_stored = 0.5*112.5e-12*(vo_stop*vo_stop - vo_start*vo_start)/(burst_stop -
 let efficiency_pct = 100*(vout_mean*load_a + p_stored)/(-isup*vsup)
 
 * settling shown by the two halves of the fixed window
-meas tran vh1 avg vo from=1.0u to=1.8u
-meas tran vh2 avg vo from=1.8u to=2.6u
+meas tran vh1 avg vo from=1.0u to=1.9u
+meas tran vh2 avg vo from=1.9u to=2.8u
 let drift_mv = 1000*abs(vh2 - vh1)
-meas tran vmax max vo from=1.0u to=2.6u
-meas tran vmin min vo from=1.0u to=2.6u
+meas tran vmax max vo from=1.0u to=2.8u
+meas tran vmin min vo from=1.0u to=2.8u
 let ripple_pp = vmax - vmin
-meas tran isup_min min i(VSUP) from=1.0u to=2.6u
+meas tran isup_min min i(VSUP) from=1.0u to=2.8u
 let ipeak_ma = -1e3*isup_min
 
 * share of cycles pumped; a pump that cannot hold the load never skips
-meas tran pumping avg pump from=1.0u to=2.6u
-meas tran vlogic avg rail from=1.0u to=2.6u
+meas tran pumping avg pump from=1.0u to=2.8u
+meas tran vlogic avg rail from=1.0u to=2.8u
 let duty_pct = 100*pumping/vlogic
 
 * largest junction forward bias in both stages
 let window_start = 1.0e-6
-let window_stop = 2.6e-6
+let window_stop = 2.8e-6
 set st1 = xtop.xs1
 set in1 = VDD
 set out1 = xtop.vmid

@@ -100,23 +100,26 @@ register rule of its direction without a change to the SDC.
 4. Results
 ==========
 
-The figures below are from ``signoff sim signoff/ccp.toml flow --corner tt``
-in the working tree of commit 3c41a62 with the flow added, on this machine
-(8 cores shared with other jobs). The flow took 70 s of wall time.
+The figures below are from the flow bench of ``signoff run
+signoff/ccp.toml`` at commit 688caa5, with READY in ccp_ctrl, on this
+machine (8 cores shared with the other benches). The flow took 62 s of wall
+time.
 
 The table gives the worst slack of each corner.
 
 ==========  ===============  ===============
 Corner      Setup slack, ns  Hold slack, ns
 ==========  ===============  ===============
-slow        9.543            0.628
-fast        9.806            0.162
+slow        9.426            0.593
+fast        9.776            0.149
 ==========  ===============  ===============
 
-The worst setup slack of both corners is the 10 ns bound on EN. The PUMP_EN
-output meets its falling-edge budget by 36.7 ns at the slow corner, and the
-SEL registers by 48.1 ns. The worst hold slack is the step from the first
-to the second synchroniser flop at the fast corner.
+The worst setup slack of both corners is the 10 ns bound on EN. In the
+earlier run without READY (commit 3c41a62 with the flow added), the PUMP_EN
+output met its falling-edge budget by 36.7 ns at the slow corner and the
+SEL registers by 48.1 ns, and the worst hold slack was the step from the
+first to the second synchroniser flop at the fast corner; those paths were
+not reread in the run above.
 
 The routed block is clean, as the table shows.
 
@@ -128,6 +131,6 @@ Unrouted signal nets            0
 Antenna violations              0
 ==============================  =====
 
-Synthesis gives 21 cells (296.5 um2), 11 of them sequential. The placed block
-adds 14 port buffers, 4 clock buffers and 16 tap cells, for 502 um2 and 33 %
-of the core.
+Synthesis gives 26 cells (327.8 um2). The placed block adds 15 port
+buffers (5 input, 10 output), the clock tree and 16 tap cells, for 543 um2
+and 36 % of the core.

@@ -113,16 +113,16 @@ catch it.
 4. Results
 ==========
 
-The table gives ``signoff sim signoff/ccp.toml logic`` in the working tree
-of commit b5ffe11 with the model's typical parameters. The whole command took
-1.2 s of wall time.
+The table gives the logic bench of ``signoff run signoff/ccp.toml`` at
+commit 688caa5, with the model's typical parameters. The command takes
+about 1.2 s of wall time.
 
 ==============  ============  ============
 Group           Passed        Failed
 ==============  ============  ============
 power-up        7             0
 regulation      24            0
-skipping        5119          0
+skipping        5035          0
 ready           2160          0
 trim            2174          0
 re-enable       65            0
@@ -135,16 +135,18 @@ each code is given in the table below.
 ====  ========  ==============
 Code  Mean V    Cycles pumped
 ====  ========  ==============
-0     3.7098    14 %
-1     3.8142    16 %
-2     3.9110    17 %
-3     4.0155    19 %
-4     4.1131    20 %
-5     4.2140    23 %
-6     4.3186    26 %
-7     4.4224    29 %
+0     3.7167    14 %
+1     3.8201    14 %
+2     3.9175    16 %
+3     4.0214    17 %
+4     4.1174    18 %
+5     4.2150    20 %
+6     4.3244    22 %
+7     4.4316    25 %
 ====  ========  ==============
 
-After 3 us with EN low the output had decayed from regulation to 3.38 V, the
+After 3 us with EN low the output had decayed from regulation to 3.45 V, the
 first pumped cycle came on the second edge after EN, and the mean output
-was back at 4.0154 V. With the fault planted the bench counted 78 failures.
+was back at 4.0201 V. With the fault planted (a separate run on the tree of
+commit b5ffe11) the bench counted 78 failures; the sign-off at 688caa5
+caught the same fault through this bench.

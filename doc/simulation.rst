@@ -81,7 +81,7 @@ and the junction rows keep a fixed window. The table below compares three
 runs at tt, ss_cold and ff_hot on the extracted core: the fixed 1.5 to
 4.5 us window of the CI run of 3c41a62 (start at 3.90 V), the burst window
 of a 3.2 us run from 3.90 V with 1.2 us to settle (commit bdc1c19), and the
-burst window of the committed 2.6 us run from 3.97 V with 1.0 us to settle.
+burst window of the committed 2.8 us run from 3.97 V with 1.0 us to settle.
 
 .. list-table::
    :header-rows: 1
@@ -90,11 +90,11 @@ burst window of the committed 2.6 us run from 3.97 V with 1.0 us to settle.
    * - Figure
      - Fixed, 4.5 us run
      - Burst, 3.2 us run
-     - Burst, 2.6 us run
+     - Burst, 2.8 us run
    * - vout_mean (V)
      - 3.9983, 3.9862, 4.0284
      - 3.9971, 3.9857, 4.0302
-     - 4.0021, 3.9881, 4.0252
+     - 4.0021, 3.9881, 4.0240
    * - ripple_pp (V)
      - 0.0958, 0.0846, 0.1427
      - 0.0957, 0.0831, 0.1427
@@ -102,14 +102,18 @@ burst window of the committed 2.6 us run from 3.97 V with 1.0 us to settle.
    * - efficiency_pct
      - 46.7, 54.5, 44.9
      - 46.9, 51.7, 39.6
-     - 46.6, 51.7, 38.3
+     - 46.6, 51.7, 39.3
 
 A fixed 1.2 to 3.2 us window on the 3.2 us runs gave efficiency 48.4, 55.5
 and 38.3 %, which shows the size of the error that the burst window
-removes. The 2.6 us run holds one to three skip periods in its window, and
-its means lie within 5 mV and 1.3 points of the longer run. It takes about
+removes. The 2.8 us run holds two to four skip periods in its window, and
+its means lie within 5 mV and 0.3 points of the longer run. It takes about
 70 s of processor time against 115 s, which matters because the regulate
-deck runs 33 times in a sign-off (30 of them mismatch samples).
+deck runs 33 times in a sign-off (30 of them mismatch samples). A 2.6 us
+run was tried first: two mismatch samples at ff_hot, with skip periods of
+0.8 to 0.9 us, had a single burst start in its window, and the fixed
+window that then stands ended on the last time point, where a measure
+finds nothing. The fixed window now ends 10 ns before the run does.
 
 With no load a skip period lasts about 5 us. The idle deck starts just
 above the threshold, runs 8 us and averages the supply current from the

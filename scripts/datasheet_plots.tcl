@@ -68,7 +68,7 @@ set data [need [file join $runs curves spec regulate tt regulate.dat]]
 plot ripple "
 set xlabel 'Time (us)'
 set ylabel 'VOUT (V)'
-set xrange \[1.0:2.6\]
+set xrange \[1.0:2.8\]
 set key off
 plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1.5
 "
