@@ -2,6 +2,8 @@
 # run.tcl  Place and route ccp_ctrl with the stock ORFS flow
 # ==============================================================================
 
+source [file join [file dirname [info script]] .. scripts files.tcl]
+
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set corners {slow fast}
 
@@ -9,18 +11,11 @@ set corners {slow fast}
 # Report parsing
 # ------------------------------------------------------------------------------
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # The router writes one block for each violation left after routing, a
 # "violation type:" line followed by indented detail lines.
 proc drc_count {path} {
     set count 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [read_file $path] \n] {
         if {[string match "violation type:*" $line]} {
             incr count
         } elseif {[string trim $line] ne "" && ![regexp {^\s} $line]} {
@@ -36,7 +31,7 @@ proc corner_figures {path} {
     global corners
     set slack [dict create]
     set faults [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [read_file $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }

@@ -3,6 +3,8 @@
 # ctrl_spice.tcl  Yosys JSON netlist to kit-cell SPICE subcircuit
 # =============================================================================
 
+source [file join [file dirname [info script]] files.tcl]
+
 package require Tcl 8.6
 package require json
 
@@ -22,20 +24,13 @@ proc fail {message} {
   exit 1
 }
 
-proc read_text {path} {
-  set channel [open $path r]
-  set text [read $channel]
-  close $channel
-  return $text
-}
-
 # -----------------------------------------------------------------------------
 # Kit pin order
 # -----------------------------------------------------------------------------
 
 # Definitions can run over continuation lines, so lines are joined first.
 proc kit_pins {path} {
-  set text [regsub -all {\n\+} [read_text $path] " "]
+  set text [regsub -all {\n\+} [read_file $path] " "]
   set pins [dict create]
   foreach line [split $text "\n"] {
     if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
@@ -61,7 +56,7 @@ proc spice_name {name} {
   return $name
 }
 
-set modules [dict get [json::json2dict [read_text $json_file]] modules]
+set modules [dict get [json::json2dict [read_file $json_file]] modules]
 if {![dict exists $modules $top]} {
   fail "module $top not found in $json_file"
 }

@@ -7,6 +7,8 @@
 # RUNS holds the folders that make datasheet writes, LOAD_RECORD is the
 # model's load table, OUT receives the PNGs.
 
+source [file join [file dirname [info script]] files.tcl]
+
 lassign $argv runs record out
 if {$out eq ""} {
     puts stderr "usage: datasheet_plots.tcl RUNS LOAD_RECORD OUT"
@@ -89,19 +91,6 @@ plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1
 # Load points
 # ------------------------------------------------------------------------------
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 proc printed {text name path} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
         fail "no $name in $path"
@@ -111,7 +100,7 @@ proc printed {text name path} {
 
 # The load of a run is the last iload that its deck sets
 proc run_load {deck} {
-    set loads [regexp -all -inline -line {^\.param\s+iload\s*=\s*(\S+)} [read_text $deck]]
+    set loads [regexp -all -inline -line {^\.param\s+iload\s*=\s*(\S+)} [read_file $deck]]
     if {[llength $loads] == 0} {
         fail "no iload in $deck"
     }
@@ -126,7 +115,7 @@ set rows {}
 set logs [glob -nocomplain [file join $runs load spec regulate * run.log]]
 lappend logs [file join $runs curves spec regulate tt run.log]
 foreach log $logs {
-    set text [read_text [need $log]]
+    set text [read_file [need $log]]
     set load [run_load [need [file join [file dirname $log] run.sp]]]
     lappend rows [list $load [printed $text vout_mean $log] [printed $text efficiency_pct $log]]
 }
@@ -138,11 +127,11 @@ set lines {}
 foreach row [lsort -real -index 0 $rows] {
     lappend lines [join $row " "]
 }
-write_text $points [join $lines \n]
+write_file $points [join $lines \n]
 
 # Typical-corner rows of the model's load record
 set lines {}
-foreach line [split [read_text [need $record]] \n] {
+foreach line [split [read_file [need $record]] \n] {
     if {[lindex $line 0] eq "tt"} {
         lappend lines "[lindex $line 1] [lindex $line 2] [lindex $line 6]"
     }
@@ -151,7 +140,7 @@ if {[llength $lines] < 5} {
     fail "no typical rows in $record"
 }
 set model [file join $runs model_load.txt]
-write_text $model [join $lines \n]
+write_file $model [join $lines \n]
 
 # Load curve of the model with the transistor points
 plot load "

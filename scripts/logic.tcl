@@ -5,14 +5,9 @@
 #   tclsh scripts/logic.tcl figure NAME LOG   one figure of a testbench log
 #   tclsh scripts/logic.tcl run               the logic bench under signoff
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] files.tcl]
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set root [file normalize [file join [file dirname [info script]] ..]]
 
 # ------------------------------------------------------------------------------
 # Log figures

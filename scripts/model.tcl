@@ -6,6 +6,8 @@
 #   tclsh scripts/model.tcl fit LOG              parameters from a stage-bench log
 #   tclsh scripts/model.tcl records load|trim|step   tables under build/model
 
+source [file join [file dirname [info script]] files.tcl]
+
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set period  100e-9
 set packets 6
@@ -17,19 +19,6 @@ set vref    1.2
 # ------------------------------------------------------------------------------
 # Files and figures
 # ------------------------------------------------------------------------------
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # Every "name = value" line of a log. A value that is not a number voids the
 # whole log, so a garbled figure can never pass as a missing one.

@@ -5,6 +5,8 @@
 #   tclsh scripts/widen.tcl double IN OUT     write IN with the stage MOS doubled
 #   tclsh scripts/widen.tcl run               the widen bench under signoff
 
+source [file join [file dirname [info script]] files.tcl]
+
 set stages   {ccp_stage}
 set switches {xmna xmnb xmpa xmpb}
 
@@ -120,19 +122,6 @@ proc double_stages {text stages} {
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # Run the pump deck on one netlist and return its open-loop output.
 proc open_loop {name netlist} {
