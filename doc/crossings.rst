@@ -18,14 +18,14 @@ blocks as schematics. Every row of the two benches is met at every
 crossing. The worst start-up of the range stays at the ss_cold sign-off
 corner (10.4 us, missed).
 
-==========================  =======  ======  =====  =======  ======  ======
-Case                        Mean V   Ripple  Eff. % t90 us   Duty %  Junct.
-==========================  =======  ======  =====  =======  ======  ======
-ss, 1.62 V, 125 C           4.0002   0.091   52.7   5.66     26.6    0.165
-ff, 1.98 V, -40 C           4.0120   0.127   41.3   3.60     16.6    0.129
-ff, 1.62 V, 125 C           3.9980   0.095   50.4   4.47     32.9    0.132
-ss, 1.98 V, -40 C           4.0050   0.119   37.9   4.16     16.6    0.099
-==========================  =======  ======  =====  =======  ======  ======
+==========================  =======  ======  ======  =======  ======  ======
+Case                        Mean V   Ripple  Eff. %  t90 us   Duty %  Junct.
+==========================  =======  ======  ======  =======  ======  ======
+ss, 1.62 V, 125 C           4.0002   0.091   52.7    5.66     26.6    0.165
+ff, 1.98 V, -40 C           4.0120   0.127   41.3    3.60     16.6    0.129
+ff, 1.62 V, 125 C           3.9980   0.095   50.4    4.47     32.9    0.132
+ss, 1.98 V, -40 C           4.0050   0.119   37.9    4.16     16.6    0.099
+==========================  =======  ======  ======  =======  ======  ======
 
 Mean and ripple are those of the regulate bench (V), duty is its share of
 cycles pumped, and the junction column (V) is the larger forward bias of

@@ -287,13 +287,13 @@ The no-load figure is averaged over whole skip periods, about 5 us each;
 the controller alone draws under 0.04 uA static and 0.9 to 2.0 uA clocked
 with EN low (schematic).
 
-==========  ===================  ===========================  ==============
-Corner      No load (uA)         20 uA load, regulating (uA)  Peak (mA)
-==========  ===================  ===========================  ==============
-tt          32.3                94.4                       7.91
-ss_cold     28.5                95.0                       4.66
-ff_hot      39.5                101.8                       9.59
-==========  ===================  ===========================  ==============
+==========  ============  ===========================  ==========
+Corner      No load (uA)  20 uA load, regulating (uA)  Peak (mA)
+==========  ============  ===========================  ==========
+tt          32.3          94.4                         7.91
+ss_cold     28.5          95.0                         4.66
+ff_hot      39.5          101.8                        9.59
+==========  ============  ===========================  ==========
 
 8. Layout
 =========

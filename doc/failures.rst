@@ -50,10 +50,10 @@ at the end of the run. The bench now reports the whole run when the output
 has not reached regulation, and the row fails.
 
 Cause: each PMOS switch is gated by the other flying node, whose low level is
-the stage input, so it stops conducting a flying node |VTP| above the stage
-input. At ss_cold (VDD 1.62 V, |VTP| about 1.1 V) each packet then carries
-only about C (VDD - |VTP|), so the pump delivers a near-constant current
-whenever its output is below the input plus |VTP| of the stage, which at
+the stage input, so it stops conducting a flying node \|VTP\| above the stage
+input. At ss_cold (VDD 1.62 V, \|VTP\| about 1.1 V) each packet then carries
+only about C (VDD - \|VTP\|), so the pump delivers a near-constant current
+whenever its output is below the input plus \|VTP\| of the stage, which at
 ss_cold holds all the way to regulation.
 
 Attempts, each the startup bench at ss_cold (output at the end of the run):

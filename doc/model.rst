@@ -156,20 +156,20 @@ The table gives the mean output, the efficiency (load power over supply
 power) and the supply current at the default code and the corner's
 supply.
 
-======  ===================  ===================  ===================
-Load    tt                   ss_cold              ff_hot
-uA      V / % / uA           V / % / uA           V / % / uA
-======  ===================  ===================  ===================
-0       4.0360 / 0 / 30.9    4.0087 / 0 / 26.9    4.0677 / 0 / 38.9
-5       4.0301 / 25.2 / 44.4 4.0028 / 28.6 / 43.3 4.0621 / 19.5 / 52.5
-10      4.0289 / 35.9 / 62.3 3.9982 / 41.3 / 59.7 4.0558 / 28.1 / 73.0
-15      4.0216 / 44.1 / 75.9 3.9966 / 47.5 / 78.0 4.0507 / 37.6 / 81.6
-20      4.0166 / 47.4 / 94.2 3.9927 / 51.7 / 95.3 4.0412 / 40.5 / 101
-25      4.0115 / 49.5 / 113  3.9927 / 55.2 / 112  4.0414 / 42.7 / 120
-30      4.0080 / 52.9 / 126  3.9925 / 57.7 / 128  4.0372 / 45.2 / 135
-35      4.0095 / 54.0 / 144  3.9867 / 59.2 / 145  4.0318 / 47.7 / 149
-40      4.0115 / 56.5 / 158  3.9777 / 61.0 / 161  4.0193 / 49.5 / 164
-======  ===================  ===================  ===================
+======  ======================  ======================  ======================
+Load    tt                      ss_cold                 ff_hot
+uA      V / % / uA              V / % / uA              V / % / uA
+======  ======================  ======================  ======================
+0       4.0360 / 0 / 30.9       4.0087 / 0 / 26.9       4.0677 / 0 / 38.9
+5       4.0301 / 25.2 / 44.4    4.0028 / 28.6 / 43.3    4.0621 / 19.5 / 52.5
+10      4.0289 / 35.9 / 62.3    3.9982 / 41.3 / 59.7    4.0558 / 28.1 / 73.0
+15      4.0216 / 44.1 / 75.9    3.9966 / 47.5 / 78.0    4.0507 / 37.6 / 81.6
+20      4.0166 / 47.4 / 94.2    3.9927 / 51.7 / 95.3    4.0412 / 40.5 / 101
+25      4.0115 / 49.5 / 113     3.9927 / 55.2 / 112     4.0414 / 42.7 / 120
+30      4.0080 / 52.9 / 126     3.9925 / 57.7 / 128     4.0372 / 45.2 / 135
+35      4.0095 / 54.0 / 144     3.9867 / 59.2 / 145     4.0318 / 47.7 / 149
+40      4.0115 / 56.5 / 158     3.9777 / 61.0 / 161     4.0193 / 49.5 / 164
+======  ======================  ======================  ======================
 
 At 20 uA the model pumps 17 % of cycles at tt, 33 % at ss_cold and 11 %
 at ff_hot, and at 40 uA 31, 62 and 20 %. Against the whole-circuit transistor runs of
