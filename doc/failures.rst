@@ -144,7 +144,13 @@ junction forward bias):
   0.19 V).
 
 Open: the start-up row and the regulating share of start-up are missed at
-ss_cold and stand in the pending list with their figures.
+ss_cold and stand in the pending list with their figures. Within the
+well-rail scheme a higher p-well rail is no way out: at each falling plate
+edge a flying node dips to OUT - VDD before its NMOS pulls it up to IN, so
+any rail above OUT - VDD forward-biases that node's junction, as the
+selector attempt showed. What remains is the drive of the NMOS switches
+under body bias, their width at start-up, which changes the drawn stage and
+its sizing and was not tried.
 
 10. Efficiency and no-load current read from the cut of the window
 ------------------------------------------------------------------

@@ -145,8 +145,10 @@ module ccp_pump #(
     load_now = iload;
   end
 
+  // A load set at time 0 makes no change of iload, so it is read here too
   initial begin
     #0;
+    load_now = iload;
     if (tick_ns > 0.0)
       forever #(tick_ns) discharge;
   end

@@ -44,7 +44,7 @@ module logic_tb;
   logic [7:0] sel;
   logic       ready;
   real        vdd   = VDD;
-  real        iload = 0.0;
+  real        iload = ILOAD;
   real        vout;
   real        vmid;
   real        idd;
@@ -239,11 +239,6 @@ module logic_tb;
     real mean [8];
     real vout_disabled;
     int  edges;
-
-    // The model takes the load current on a change of iload, which a
-    // declaration at time 0 does not make.
-    #1;
-    iload = ILOAD;
 
     // power-up with en low for two clocks
     repeat (2) @(posedge clk);
