@@ -7,6 +7,7 @@
 #   tclsh scripts/model.tcl records load|trim|step   tables under build/model
 
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set period  100e-9
@@ -219,29 +220,10 @@ proc plusargs {params} {
 # Simulations
 # ------------------------------------------------------------------------------
 
-# Wraps a bench deck in the corner's header, the kit cells and the netlist,
-# and runs it in the run folder.
+# A stage or open-loop deck on the corner's netlist, as figures
 proc spice {name deck} {
-    global env root
-    set body {}
-    foreach line [lrange [split [read_file [file join $root $deck]] \n] 1 end] {
-        # the deck runs in SIGNOFF_DIR, so its includes must not be relative
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        }
-        lappend body $line
-    }
-    set path [file join $env(SIGNOFF_DIR) $name.sp]
-    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    write_file $path [join [list "* model: $name" ".include $env(SIGNOFF_HEADER)" \
-        ".include $kit" ".include $env(SIGNOFF_NETLIST)" {*}$body] \n]
-    write_file [file join $env(SIGNOFF_DIR) .spiceinit] \
-        "set num_threads=1\nset ngbehavior=hsa\nset norefvalue"
-    set log [file join $env(SIGNOFF_DIR) $name.log]
-    if {[catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh $env(SIGNOFF_DIR) $path >& $log}]} {
-        error "ngspice failed on $name, see $log"
-    }
-    return [figures [read_file $log]]
+    global env
+    return [figures [run_deck $name $deck $env(SIGNOFF_NETLIST)]]
 }
 
 # Compiles the model with one of its testbenches into FOLDER

@@ -6,6 +6,7 @@
 #   tclsh scripts/widen.tcl run               the widen bench under signoff
 
 source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 set stages   {ccp_stage}
 set switches {xmna xmnb xmpa xmpb}
@@ -126,26 +127,9 @@ proc double_stages {text stages} {
 # Run the pump deck on one netlist and return its open-loop output.
 proc open_loop {name netlist} {
     global env
-    set body {}
-    foreach line [lrange [split [read_file bench/pump.sp] \n] 1 end] {
-        # the deck runs in SIGNOFF_DIR, so its includes must not be relative
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file normalize $path]"
-        }
-        lappend body $line
-    }
-    set deck [file join $env(SIGNOFF_DIR) $name.sp]
-    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    write_file $deck [join [list "* widen: $name" ".include $env(SIGNOFF_HEADER)" \
-        ".include $kit" ".include $netlist" {*}$body] \n]
-    set log [file join $env(SIGNOFF_DIR) $name.log]
-    write_file [file join $env(SIGNOFF_DIR) .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
-    if {[catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh $env(SIGNOFF_DIR) $deck >& $log}]} {
-        error "ngspice failed on $name, see $log"
-    }
-    set found [regexp -line {^vout_open\s*=\s*(\S+)$} [read_file $log] -> value]
+    set found [regexp -line {^vout_open\s*=\s*(\S+)$} [run_deck $name bench/pump.sp $netlist] -> value]
     if {!$found || ![string is double -strict $value]} {
-        error "no vout_open in $log"
+        error "no vout_open in [file join $env(SIGNOFF_DIR) $name.log]"
     }
     return $value
 }
