@@ -7,7 +7,7 @@ TCLSH   ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup regulate test unit sizing crossings clean
+.PHONY: all setup regulate test unit sizing widths crossings clean
 
 all: ctrl layout
 
@@ -21,6 +21,7 @@ include mk/flow.mk
 include mk/model.mk
 include mk/logic.mk
 include mk/datasheet.mk
+include mk/widths.mk
 
 # ------------------------------------------------------------------------------
 # Main bench
@@ -36,6 +37,7 @@ regulate: setup ctrl
 unit: setup ctrl-test ctrl-gate-test flow-test logic build/layout/ccp_clkbuf.gds
 	$(TCLSH) tests/widen_test.tcl
 	$(TCLSH) tests/model_test.tcl
+	$(TCLSH) tests/measures_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/pictures_test.tcl
 
 # The drawn cells' own configurations are small, so they run beside the

@@ -33,7 +33,7 @@ XB   PB CKB VDDB VSSB ccp_clkbuf
 * Stage and load
 * ------------------------------------------------------------------------------
 .include netlist/ccp_stage.spice
-XS   VDD VDD OUT OUT VDD OUT CKA CKB PA VDD VSSI ccp_stage
+XS   VDD VDD OUT OUT VDD OUT VDD OUT CKA CKB PA VDD VSSI ccp_stage
 IL   OUT VSSI 20u
 CL   OUT VSSI 50p
 

@@ -22,8 +22,8 @@ XB1B P2 CK1B VDD VSSI ccp_clkbuf
 XB2A P2 CK2A VDD VSSI ccp_clkbuf
 XB2B P1 CK2B VDD VSSI ccp_clkbuf
 
-XS1 VDD  VDD  VMID VMID VDD  VMID CK1A CK1B CLK VDD VSSI ccp_stage
-XS2 VMID VMID VOUT VOUT VMID VOUT CK2A CK2B CLK VDD VSSI ccp_stage
+XS1 VDD  VDD  VMID VMID VDD  VMID VDD  VMID CK1A CK1B CLK VDD VSSI ccp_stage
+XS2 VMID VMID VOUT VOUT VMID VOUT VMID VOUT CK2A CK2B CLK VDD VSSI ccp_stage
 
 * ------------------------------------------------------------------------------
 * Output, divider and load

@@ -56,7 +56,7 @@ XB2B  p1 ck2b vd2 0 ccp_clkbuf
 VIN1  in1  0 {vdd}
 VI1A  in1  i1a 0
 VI1B  in1  i1b 0
-XS1   i1a i1b o1a o1b in1 out1 ck1a ck1b clk vdg 0 ccp_stage
+XS1   i1a i1b o1a o1b in1 out1 in1 out1 ck1a ck1b clk vdg 0 ccp_stage
 VO1A  o1a  out1 0
 VO1B  o1b  out1 0
 VOUT1 out1 0 pwl(0 {out1a} 630n {out1a} 640n {out1b} 1130n {out1b} 1140n {out1c})
@@ -64,7 +64,7 @@ VOUT1 out1 0 pwl(0 {out1a} 630n {out1a} 640n {out1b} 1130n {out1b} 1140n {out1c}
 VIN2  in2  0 {vin2}
 VI2A  in2  i2a 0
 VI2B  in2  i2b 0
-XS2   i2a i2b o2a o2b in2 out2 ck2a ck2b clk vdg 0 ccp_stage
+XS2   i2a i2b o2a o2b in2 out2 in2 out2 ck2a ck2b clk vdg 0 ccp_stage
 VO2A  o2a  out2 0
 VO2B  o2b  out2 0
 VOUT2 out2 0 pwl(0 {out2a} 630n {out2a} 640n {out2b} 1130n {out2b} 1140n {out2c})

@@ -31,14 +31,14 @@ VI1A VDD  I1A  0
 VI1B VDD  I1B  0
 VR1I VDD  R1I  0
 VR1O R1O  VMID 0
-XS1  I1A I1B O1A O1B R1I  R1O  CK1A CK1B CLK VDD VSSI ccp_stage
+XS1  I1A I1B O1A O1B R1I  R1O  VDD  VMID CK1A CK1B CLK VDD VSSI ccp_stage
 VO1A O1A VMID 0
 VO1B O1B VMID 0
 VI2A VMID I2A  0
 VI2B VMID I2B  0
 VR2I VMID R2I  0
 VR2O R2O  VOUT 0
-XS2  I2A I2B O2A O2B R2I  R2O  CK2A CK2B CLK VDD VSSI ccp_stage
+XS2  I2A I2B O2A O2B R2I  R2O  VMID VOUT CK2A CK2B CLK VDD VSSI ccp_stage
 VO2A O2A VOUT 0
 VO2B O2B VOUT 0
 
@@ -59,7 +59,9 @@ CL  VOUT VSSI 50p
 +     i(VI1A) i(VI1B) i(VO1A) i(VO1B) i(VI2A) i(VI2B) i(VO2A) i(VO2B)
 +     i(VR1I) i(VR1O) i(VR2I) i(VR2O)
 +     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb) v(xs1.pw) v(xs1.nw)
++     v(xs1.ga) v(xs1.gb) v(xs1.ha) v(xs1.hb)
 +     v(xs2.fa) v(xs2.fb) v(xs2.ra) v(xs2.rb) v(xs2.qa) v(xs2.qb) v(xs2.pw) v(xs2.nw)
++     v(xs2.ga) v(xs2.gb) v(xs2.ha) v(xs2.hb)
 .tran 0.05n 5u
 
 .control
@@ -191,15 +193,20 @@ let idd_ua = 1e6*iavg
 * ------------------------------------------------------------------------------
 let window_start = 4e-6
 let window_stop = 5e-6
-set st1 = xs1
-set st2 = xs2
-set in1 = I1A
-set out1 = O1A
-set in2 = I2A
-set out2 = O2A
+set stages = ( xs1 xs2 )
+set ins = ( I1A I2A )
+set outs = ( O1A O2A )
+set gnd = VSSI
 .include bench/junctions.inc
+set plates = ( CK1A CK2A )
+let swing_start = 4e-6
+let swing_stop = 5e-6
+.include bench/gate_swing.inc
+let drive_start = 4e-6
+let drive_stop = 5e-6
+.include bench/gate_drive.inc
 
 print vout_open drift_mv reverse_pct crossing_ns edge_min_ns edge_max_ns
-print ipeak_ma idd_ua vrail_min vdev_max_v fwd_max_v well_pct
+print swing_min_pct drive_min_pct ipeak_ma idd_ua vrail_min vgate_max_v vjunction_max_v fwd_max_v well_pct
 .endc
 .end

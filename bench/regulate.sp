@@ -23,9 +23,9 @@ CL VOUT VSSI 50p
 +   v(xtop.xs2.pw)={3.97-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
 +     v(xtop.xs1.fa) v(xtop.xs1.fb) v(xtop.xs1.ra) v(xtop.xs1.rb) v(xtop.xs1.qa) v(xtop.xs1.qb)
-+     v(xtop.xs1.pw) v(xtop.xs1.nw)
++     v(xtop.xs1.pw) v(xtop.xs1.nw) v(xtop.xs1.ga) v(xtop.xs1.gb) v(xtop.xs1.ha) v(xtop.xs1.hb)
 +     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
-+     v(xtop.xs2.pw) v(xtop.xs2.nw)
++     v(xtop.xs2.pw) v(xtop.xs2.nw) v(xtop.xs2.ga) v(xtop.xs2.gb) v(xtop.xs2.ha) v(xtop.xs2.hb)
 * Maximum step from a convergence run at tt: 0.5 ns moved vout_mean by 0.1 mV
 * and efficiency by 0.03 points against 0.1 ns, and took a third of the time.
 .tran 0.5n 2.8u
@@ -83,12 +83,10 @@ let duty_pct = 100*pumping/vlogic
 * largest junction forward bias in both stages
 let window_start = 1.0e-6
 let window_stop = 2.8e-6
-set st1 = xtop.xs1
-set in1 = VDD
-set out1 = xtop.vmid
-set st2 = xtop.xs2
-set in2 = xtop.vmid
-set out2 = VOUT
+set stages = ( xtop.xs1 xtop.xs2 )
+set ins = ( VDD xtop.vmid )
+set outs = ( xtop.vmid VOUT )
+set gnd = VSSI
 .include bench/junctions.inc
 
 print vout_mean

@@ -33,7 +33,9 @@ XB2   p2s  0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 XDA  p1 cka vdd 0 ccp_clkbuf
 XDB  p2 ckb vdd 0 ccp_clkbuf
 
-XS1  vdd vdd out out vdd out cka ckb clk vdd 0 ccp_stage
+* the stage's ground on a node of its own, so the device check can read it
+VSS  vss 0 0
+XS1  vdd vdd out out vdd out vdd out cka ckb clk vdd vss ccp_stage
 
 IL   out 0 20u
 CL   out 0 50p
@@ -42,7 +44,7 @@ CL   out 0 50p
 .ic v(out)={2*vdd-0.15} v(xs1.pw)={vdd-0.15} v(xs1.nw)={2*vdd}
 .save v(vdd) v(out) v(cka) v(ckb)
 +     v(xs1.fa) v(xs1.fb) v(xs1.ra) v(xs1.rb) v(xs1.qa) v(xs1.qb)
-+     v(xs1.pw) v(xs1.nw)
++     v(xs1.pw) v(xs1.nw) v(xs1.ga) v(xs1.gb) v(xs1.ha) v(xs1.hb) v(vss)
 .tran 0.05n 3u
 
 .control
@@ -59,77 +61,27 @@ if vout_open <= 0
 end
 
 * ------------------------------------------------------------------------------
-* Junctions
+* Junctions and device voltages
 * ------------------------------------------------------------------------------
-* Every n+ region of the stage's 5 V devices but the clamp's lies in pw, and
-* every p+ region in nw, so each junction is one of these differences (anode
-* minus cathode): pw over each n+ node and port, each p+ node and port over
-* nw, pw over nw, and the substrate over the deep n-well. The clamp's n+
-* regions (IN and OUT) lie in the substrate and stay reverse biased. The
-* window starts after 1 us.
-let fwd = -10
-let failures = 0
-foreach node fa fb ra rb qa qb
-  let dv = v(xs1.pw) - v(xs1.{$node})
-  let peak = -100
-  meas tran peak max dv from=1u to=3u
-  if peak < -99
-    let failures = failures + 1
-  end
-  if peak > fwd
-    let fwd = peak
-  end
-  let dv = v(xs1.{$node}) - v(xs1.nw)
-  let peak = -100
-  meas tran peak max dv from=1u to=3u
-  if peak < -99
-    let failures = failures + 1
-  end
-  if peak > fwd
-    let fwd = peak
-  end
-end
-
-* ports: IN (vdd) and OUT against pw, OUT against nw, the wells and the
-* substrate
-let ports = vector(5)
-let dv = v(xs1.pw) - v(vdd)
-let peak = -100
-meas tran peak max dv from=1u to=3u
-let ports[0] = peak
-let dv = v(xs1.pw) - v(out)
-let peak = -100
-meas tran peak max dv from=1u to=3u
-let ports[1] = peak
-let dv = v(out) - v(xs1.nw)
-let peak = -100
-meas tran peak max dv from=1u to=3u
-let ports[2] = peak
-let dv = v(xs1.pw) - v(xs1.nw)
-let peak = -100
-meas tran peak max dv from=1u to=3u
-let ports[3] = peak
-let dv = 0 - v(xs1.nw)
-let peak = -100
-meas tran peak max dv from=1u to=3u
-let ports[4] = peak
-if vecmin(ports) < -99
-  let failures = failures + 1
-end
-if vecmax(ports) > fwd
-  let fwd = vecmax(ports)
-end
-
-if failures > 0
-  echo "ERROR: $&failures junction measures failed, figures withheld"
-  quit 1
-end
-let fwd_max_v = fwd
+let window_start = 1e-6
+let window_stop = 3e-6
+set stages = ( xs1 )
+set ins = ( vdd )
+set outs = ( out )
+set gnd = vss
+.include bench/junctions.inc
+set plates = ( cka )
+let swing_start = 1e-6
+let swing_stop = 3e-6
+.include bench/gate_swing.inc
+let drive_start = 1e-6
+let drive_stop = 3e-6
+.include bench/gate_drive.inc
 
 * well rails against their aim, for the record
 meas tran pw_rail avg v(xs1.pw) from=2u to=3u
 meas tran nw_rail avg v(xs1.nw) from=2u to=3u
 
-print vout_open fwd_max_v pw_rail nw_rail
+print vout_open fwd_max_v vgate_max_v vjunction_max_v swing_min_pct drive_min_pct pw_rail nw_rail
 .endc
 .end

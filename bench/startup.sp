@@ -19,10 +19,10 @@ CL VOUT VSSI 50p
 * stays low for five clocks, which clears the controller.
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(xtop.vmid) v(xtop.pump_en) i(VSUP)
 +     v(xtop.xs1.fa) v(xtop.xs1.fb) v(xtop.xs1.ra) v(xtop.xs1.rb) v(xtop.xs1.qa) v(xtop.xs1.qb)
-+     v(xtop.xs1.pw) v(xtop.xs1.nw)
++     v(xtop.xs1.pw) v(xtop.xs1.nw) v(xtop.xs1.ga) v(xtop.xs1.gb) v(xtop.xs1.ha) v(xtop.xs1.hb)
 +     v(xtop.xs2.fa) v(xtop.xs2.fb) v(xtop.xs2.ra) v(xtop.xs2.rb) v(xtop.xs2.qa) v(xtop.xs2.qb)
-+     v(xtop.xs2.pw) v(xtop.xs2.nw)
-+     v(EN) v(READY)
++     v(xtop.xs2.pw) v(xtop.xs2.nw) v(xtop.xs2.ga) v(xtop.xs2.gb) v(xtop.xs2.ha) v(xtop.xs2.hb)
++     v(xtop.ck1a) v(xtop.ck2a) v(EN) v(READY)
 .tran 0.5n 11u
 
 .control
@@ -67,16 +67,36 @@ end
 * largest junction forward bias in both stages
 let window_start = 0.5e-6
 let window_stop = 11e-6
-set st1 = xtop.xs1
-set in1 = VDD
-set out1 = xtop.vmid
-set st2 = xtop.xs2
-set in2 = xtop.vmid
-set out2 = VOUT
+set stages = ( xtop.xs1 xtop.xs2 )
+set ins = ( VDD xtop.vmid )
+set outs = ( xtop.vmid VOUT )
+set gnd = VSSI
 .include bench/junctions.inc
+
+* pair swing from the first plate edge, which follows PUMP_EN by half a clock
+let pump_high = 0
+meas tran pump_high max pump from=600n to=11u
+if pump_high < vlogic/2
+  echo "ERROR: PUMP_EN never rose, figures withheld"
+  quit 1
+end
+meas tran tpump when pump={vdd/2} rise=1 from=600n
+set plates = ( xtop.ck1a xtop.ck2a )
+let swing_start = tpump + 45e-9
+let swing_stop = 11e-6
+.include bench/gate_swing.inc
+
+* time VMID spends below VDD after enable
+let below = v(VDD) - v(xtop.vmid)
+let is_below = (below/(abs(below) + 1e-6) + 1)/2
+meas tran tbelow integ is_below from=$&ten to=11u
+let vmid_low_us = 1e6*tbelow
 
 print vfinal
 print t90_us
+print swing_min_pct
+print vmid_low_us
+print vgate_max_v
 print vmid_min
 print ready_us
 print drift_mv

@@ -12,25 +12,29 @@ netlists it ran on.
 
 ``make crossings`` runs the regulate and startup benches at four crossing
 corners (``bench/crossings.toml``), each with resistors and capacitors of
-the other sense to its devices. The table gives the run at commit fbf8a57,
-with the stage, plate drivers and clock generator extracted and the other
-blocks as schematics. Every row of the two benches is met at every
-crossing. The worst start-up of the range stays at the ss_cold sign-off
-corner (10.4 us, missed).
+the other sense to its devices. The table gives the run on the circuit of
+commit CROSS_COMMIT, whose stages take their gates from the gate-drive
+pairs, with the stage, plate drivers and clock generator extracted and the
+other blocks as schematics. Every row of the two benches is met at every
+crossing, and the worst start-up of the range stays at the ss_cold
+sign-off corner.
 
-==========================  =======  ======  ======  =======  ======  ======
-Case                        Mean V   Ripple  Eff. %  t90 us   Duty %  Junct.
-==========================  =======  ======  ======  =======  ======  ======
-ss, 1.62 V, 125 C           4.0002   0.091   52.7    5.66     26.6    0.165
-ff, 1.98 V, -40 C           4.0120   0.127   41.3    3.60     16.6    0.129
-ff, 1.62 V, 125 C           3.9980   0.095   50.4    4.47     32.9    0.132
-ss, 1.98 V, -40 C           4.0050   0.119   37.9    4.16     16.6    0.099
-==========================  =======  ======  ======  =======  ======  ======
+==========================  ======  ======  ======  ======  ======  ======  =======  =======
+Case                        Mean V  Ripple  Eff. %  t90 us  Duty %  Junct.  VMID us  Swing %
+==========================  ======  ======  ======  ======  ======  ======  =======  =======
+ss, 1.62 V, 125 C           3.9929  0.074   48.6    2.95    28.4    0.232   0.89     95.2
+ff, 1.98 V, -40 C           4.0178  0.141   42.2    1.50    11.1    0.188   0.68     93.5
+ff, 1.62 V, 125 C           3.9911  0.085   49.8    2.51    33.3    0.154   0.73     93.1
+ss, 1.98 V, -40 C           4.0330  0.144   41.0    1.55    11.1    0.128   0.72     95.4
+==========================  ======  ======  ======  ======  ======  ======  =======  =======
 
 Mean and ripple are those of the regulate bench (V), duty is its share of
 cycles pumped, and the junction column (V) is the larger forward bias of
-the two benches. The share of cycles pumped over the end of start-up was
-13 to 27 %.
+the two benches. VMID is the time it spends below VDD after enable, and
+swing the smallest plate-edge swing of the gate-drive pairs, both from the
+startup bench. The share of cycles pumped over the end of start-up was 7
+to 33 %. At ss with 1.62 V and 125 C VMID stays below VDD for 0.89 us,
+close to the 1 us of its row, as at ss_cold.
 
 2. Pump stages
 ==============

@@ -108,8 +108,8 @@ The findings below were worked on the first plan and fixed in it.
    * - R13
      - Open-loop benches at ff_hot push VOUT toward 5.5 to 5.9 V.
      - minor
-     - The pump bench prints the largest terminal voltage of every stage MOS.
-     - row device_voltage
+     - The pump bench prints the largest gate and junction voltage of every stage MOS.
+     - rows device_gate, device_junction
 
 2. Cases from the second review
 ===============================
@@ -239,3 +239,76 @@ schematic, with the figures it gave.
        The comparator bench prints kickback_mv. The offset ramp is unchanged
        at 1 mV a cycle.
      - Icarus test of ccp_ctrl (RTL and mapped netlist); row ctrl_checks
+
+4. Cases from the review of start-up and reverse charge
+=======================================================
+
+These cases were found by reading the start-up at ss_cold node by node on
+the extracted core, and by what-if copies of the stage on the schematic
+(startup bench at three corners, pump bench at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21
+     - Start-up at ss_cold never regulated (2.9 V 10.4 us after enable).
+       The switch gates came from the opposite flying node, which carries
+       the packet, so while a stage's output lay below its input both of its
+       switch pairs starved and VMID stayed near 0.6 V for 5 us. The p-well
+       rail was not the limit: the flying-node valleys sat 1.3 to 1.9 V
+       above it.
+     - serious
+     - Gate-drive pairs in ccp_stage: GA and GB (IN to IN + VDD) drive the
+       NMOS switches, HA and HB (OUT - VDD to OUT) the PMOS switches, each
+       from a MIM on the stage's own plate (ccp design failures, section 9).
+     - rows startup, startup_regulating, gate_swing and vmid_below_vdd at
+       every corner; make crossings (ccp range crossings)
+   * - R22
+     - Reverse charge at ff_hot rose from 3.1 % to 8.3 % on the schematic
+       and extracted alike, 17 % under the 10 % row, and the 5 % stretch
+       row was missed.
+     - serious
+     - The cause was found and recorded (ccp switch sizing, section 5):
+       slower plate edges after the drivers were cut, and a gap at the
+       plate crossing. The width is chosen on reverse charge as well as
+       output by a sweep on the extracted stage, which halved both switches.
+       The gate-pair timing, a second lever, was not needed.
+     - make widths (ccp switch sizing, sections 3 and 4); rows
+       reverse_charge, reverse_charge_stretch, reverse_mismatch
+   * - R25
+     - 0.25 pF on HA and HB gives 0.82 to 0.86 VDD of swing against the
+       22.5 um PMOS gate.
+     - minor
+     - 0.77 pF on HA and HB and 0.5 pF on GA and GB, sized for switches
+       twice the chosen width.
+     - rows gate_swing (startup bench, from the first plate edge) and
+       gate_drive (pump bench); swing_min_pct of the stage bench
+   * - R26
+     - With pair-driven gates no inverter sets VSP, and ISR at a full VDD
+       overstates the drive.
+     - minor
+     - VSP read as the gate level at which a switch stops conducting
+       forward, ISR at the pairs' own swing and well bias, k fitted again
+       (3.80 against 3.55).
+     - make sizing (ccp switch sizing, section 2)
+   * - R28
+     - The device check left out the start-up clamp's body (VSS), and
+       judged gate oxide and drain junction by one limit.
+     - minor
+     - Every terminal of every 5 V device of both stages, gate-drive pairs
+       and clamp included. Gate against drain, source and body is held to
+       5.5 V, drain and source against body and each other, and the deep
+       n-well against the substrate, to 10.5 V.
+     - rows device_gate, device_gate_startup, device_junction
+   * - R29
+     - Pair currents drawn through the replica pins would make the pump
+       bench's well charge no longer the wells' own.
+     - minor
+     - The pairs take IN and OUT on pins of their own, ING and OUTG.
+     - well_pct of the pump bench

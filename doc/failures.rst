@@ -143,14 +143,44 @@ junction forward bias):
 - no clamp in stage 2, and a 20 um clamp in stage 1 (2.87 V and 2.88 V,
   0.19 V).
 
-Open: the start-up row and the regulating share of start-up are missed at
-ss_cold and stand in the pending list with their figures. Within the
-well-rail scheme a higher p-well rail is no way out: at each falling plate
-edge a flying node dips to OUT - VDD before its NMOS pulls it up to IN, so
-any rail above OUT - VDD forward-biases that node's junction, as the
-selector attempt showed. What remains is the drive of the NMOS switches
-under body bias, their width at start-up, which changes the drawn stage and
-its sizing and was not tried.
+Cause, read node by node from the startup bench at ss_cold on the extracted
+core (commit 45f1210): the main switches took their gates from the
+opposite flying node, which carries the whole packet, so while the output
+of a stage lies below its input those gates swing too little. VMID stayed
+at 0.53 to 0.68 V from 1 to 6 us after enable with VDD at 1.62 V. At 4 us
+a high flying node of stage 1 sat at 2.34 V with its PMOS gate at the other
+node's low, about 1.0 V, so that PMOS barely conducted towards VMID under
+its body bias. The low node, at 1.0 V, had its NMOS gate at the dumped high
+node and a source-body bias near 2 V. Both switch pairs of stage 1 starved.
+
+The first version of this note closed on the claim that any p-well rail
+above OUT - VDD forward-biases a flying node, because each node dips to
+OUT - VDD at a falling plate edge. The run does not show that: the
+flying-node valleys of stage 1 sat 1.3 to 1.9 V above the p-well rail (about
+-0.9 to -1.1 V) through the whole start-up. The rail was not what limited.
+A higher rail was still no way out, for another reason: an ideal p-well
+rail at IN - 0.5 V started no faster and forward-biased a junction by 1.0 V
+(ccp design review, section 4).
+
+Fix: every main switch takes its gate from one of two small unloaded pairs
+on the stage's own plates, GA and GB (IN to IN + VDD) for the NMOS and HA
+and HB (OUT - VDD to OUT) for the PMOS, with pins of their own. They carry
+only gate capacitance, so they swing nearly a full VDD from the first plate
+edge whatever the flying nodes do. With the core extracted and the switches
+at their present width, the start-up to 90 % takes START_SS us at ss_cold,
+START_TT us at tt and START_FF us at ff_hot, VMID stays below VDD for
+VMID_SS us at ss_cold, and the largest junction forward bias from enable to
+regulation is JUNC_SU V (sign-off run of RUN_COMMIT).
+
+After a long disable the pair nodes sit at a level set by leakage (on the
+schematic at tt HA and HB rest 0.4 V above OUT), so in the first half
+period one PMOS switch gets about 0.7 VDD of drive. Each pair has set both
+levels after one edge of each direction. While the outputs are still low,
+VMID moves by up to 0.5 V within a half period, and the 1 um pair PMOS under
+its body bias cannot pull its high node back up to VMID in time, so the
+gate drive of the stage-1 PMOS against VMID dips to 0.7 VDD in the first
+microsecond at ss_cold. Pair devices six times as wide gave the same output
+at 1.6 us to within 7 mV, so they stay at 1 um.
 
 10. Efficiency and no-load current read from the cut of the window
 ------------------------------------------------------------------
@@ -177,3 +207,19 @@ nodes, where a fault in the tap switches does not show. Fix: the stage
 bench steps SEL through the codes and reads each ratio at TAP, through its
 switch, and the fit carries any ratio between 0 and 1 into the model, whose
 closed-loop trim steps at every corner are held to the trim step limits.
+
+12. Trim codes read from the overshoot of a climb
+-------------------------------------------------
+
+The trim bench stepped the codes upwards from 3.60 V and took each code's
+mean over a fixed 1 us window. With the switches halved, code 0 read
+3.717 V against its 3.70 V limit. The output waveform showed why: the deck
+started below code 0, the first burst overshot to 3.82 V, and the whole
+window of code 0 lay in the one long skip period that followed. A 6.8 us
+run at code 0 alone, averaged over whole skip periods as the regulate
+bench does, gave 3.690 V, and the fixed windows had read codes 1 and 3
+14 and 9 mV high as well. Fix: the deck starts just above code 7 and steps
+the codes downwards, so the output decays onto each new threshold and its
+first burst starts where every later one does. Each code is averaged from
+its first burst start to its last, and a code without a whole skip period
+stops the bench. Code 0 then reads 3.690 V and code 7 4.411 V at tt.

@@ -125,3 +125,40 @@ the first burst began 10 mV below the others and the figures were 32.6,
 read 25.4, 27.1 and 37.0 uA, with one burst or none inside it. The reenable deck disables from 1 to 4 us and
 takes the recovered output from 6 to 7.5 us, 2 us after the re-enable as
 before.
+
+3. Stage measures
+=================
+
+The startup, regulate, pump and stage decks share three measures of the
+stages, each kept in one include.
+
+=================  ==========================================================
+Include            Figures
+=================  ==========================================================
+junctions.inc      fwd_max_v, the largest forward bias of any n+ region over
+                   the p-well, any p+ region over the n-well, the ports and
+                   wells against each other and the substrate over the deep
+                   n-well; vgate_max_v, the largest gate-to-drain, source or
+                   body voltage of any 5 V stage MOS; vjunction_max_v, the
+                   largest drain, source or well junction voltage
+gate_swing.inc     swing_min_pct, the smallest step of a gate-drive pair's
+                   free node at a plate edge, over the plate's own step
+gate_drive.inc     drive_min_pct, the smallest gate drive of the main
+                   switches over VDD in a pump that runs every cycle: the
+                   high one of GA and GB over IN, OUT over the low one of HA
+                   and HB
+=================  ==========================================================
+
+The swing is read over the whole half period after each edge, because at
+start-up a plate carries its whole flying capacitor and settles over some
+20 ns. In two startup runs at tt on the extracted core, with the switches
+at twice their present width and the swing taken over VDD, the first 8 ns
+after each edge gave 87 % and the whole half period 94.5 %. The gate drive is not
+held at start-up: while the outputs are still low, VMID moves by up to
+0.5 V within a half period, and the drive of the stage-1 PMOS against VMID
+then dips to 0.7 VDD at ss_cold although the pairs swing fully.
+
+ngspice reads the count of a repeat when it enters the enclosing loop, so
+a list that the loop itself builds cannot set the count of a repeat nested
+in it. junctions.inc therefore collects every device of every stage first
+and checks them in loops of their own.

@@ -4,24 +4,44 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ccp_stage.tcl
 #
-# Coordinates are in um, with the stage axis on x = 0.
+# Coordinates are in um, with the stage axis on x = 0 and the top of the deep
+# n-well at y = -12.
 #
-#   y > 0   the twelve flying-capacitor units in a common-centroid 4 x 3
+#   top     the twelve flying-capacitor units in a common-centroid 4 x 3
 #           array, columns A B B A. Bottom plates (met3) reach the CKA and CKB
 #           buses (met2) in the channels between rows, every unit by the same
 #           tab; top plates (met4) reach one met5 strap a column.
-#   y < 0   left: the 1.8 V replica clock logic on VDD and VSS
+#   middle  the four gate-drive pair capacitors in one row over the switches,
+#           mirrored about the switch axis: GA and HA on the left, HB and GB
+#           on the right, the H units inside. A units tab down to a CKA bus
+#           below the row, B units up to a CKB bus above it. Top plates drop
+#           on met5 and run on met4 into their spines, and FA and FB come down
+#           the same way between the units.
+#   bottom  left: the 1.8 V replica clock logic on VDD and VSS
 #           middle: the four 0.5 pF replica capacitors, two by two
-#           right: the deep n-well, on the switch axis x = 36. Its upper part
-#           is the n-well nw with every 5 V PMOS, its lower part the isolated
-#           p-well pw with every other 5 V NMOS. A side left of the switch
-#           axis, B side mirrored to the right.
+#           right: the deep n-well, on the switch axis x = 41.6. Its upper
+#           part is the n-well nw with every 5 V PMOS, its lower part the
+#           isolated p-well pw with every other 5 V NMOS. A side left of the
+#           switch axis, B side mirrored to the right: in each row the main
+#           switches, the gate-drive pair devices outside them and the replica
+#           devices inside.
 #           below the replica capacitors: the start-up clamp in the substrate
 #
 # Every transistor is one kit generator cell with its own guard ring. Each
 # row of devices has a gate channel on one side and a source/drain channel on
 # the other, a met2 track a net; met1 drops from each terminal to its track.
 # A net used in more than one channel has a met3 spine beside its block.
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+# Every row, spine and channel below follows from these, so the drawing stays
+# clean from half to twice each value.
+
+set switch_nmos_w 3.15
+set switch_pmos_w 11.25
+set pair_cap_g    15.8
+set pair_cap_h    19.4
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -206,13 +226,11 @@ proc draw_spines {block spines {extend {}}} {
     }
 }
 
-load ccp_stage -silent
-
 # ------------------------------------------------------------------------------
-# Flying capacitors
+# Capacitor cells
 # ------------------------------------------------------------------------------
-# Generator unit, 28.4 x 28.4 um: met3 plate +-15.13 x +-14.4 about its
-# centre, top plate contact (met4) from -14.7 to 13.3 in x and +-14 in y.
+# Generator unit of size s: met3 plate +-(s/2 + 0.93) x +-(s/2 + 0.2) about
+# its centre, top plate contact (met4) from -(s/2 + 0.54) to s/2 + 0.91 in x.
 
 proc capcell {name size} {
     load $name -silent
@@ -223,16 +241,172 @@ proc capcell {name size} {
     return $name
 }
 
-proc putcap {cell x y} {
+# A flipped unit is mirrored about its own centre
+proc putcap {cell x y {flip 0}} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
+    if {$flip} {
+        sideways
+    }
     select clear
     load ccp_stage -silent
 }
 
+# Top plate into a spine: met5 down to its level, met4 across, met3 below
+proc level_strap {x ytop ylevel xspine {width 1.6}} {
+    set h [expr {$width / 2.0}]
+    vwire m5 $x [expr {$ytop + $h}] [expr {$ylevel - $h}] $width
+    via4 $x $ylevel
+    hwire m4 $x $xspine $ylevel 1.42
+    via3 $xspine $ylevel 0.8 0.8
+}
+
+load ccp_stage -silent
+
 capcell ccp_stage_cap_flying 28.4
 capcell ccp_stage_cap_replica 15.8
+capcell ccp_stage_cap_pair_g $pair_cap_g
+capcell ccp_stage_cap_pair_h $pair_cap_h
 load ccp_stage -silent
+
+# ------------------------------------------------------------------------------
+# Switches in the deep n-well
+# ------------------------------------------------------------------------------
+# PMOS row on top, gates up; NMOS row below, gates down. A side left of the
+# switch axis x = hx, B side mirrored. The axis is right of the stage axis to
+# leave room for the replica capacitors beside the replica logic.
+
+set hx 41.6
+set pair_device_x 11.2
+set dnw_half [expr {$pair_device_x + 8.0}]
+set dnw_top -12.0
+
+# an empty slot keeps the two phases apart in each gate channel
+tracks hv gate_top -13.2 {HA ra qb}
+tracks hv gate_top -16.4 {HB qa rb}
+set hv_pmos_top -19.6
+set hv_pmos_bottom [expr {$hv_pmos_top - $switch_pmos_w}]
+
+tracks hv sd_low [expr {$hv_pmos_bottom - 3.5}] \
+    {FA HA OUTA ra qb OUTB FB HB qa rb OUTR OUTG nw}
+tracks hv sd_top [expr {$track(hv,sd_low,nw) - 2.8}] \
+    {FA GA INA ra qb INR FB GB INB qa rb ING pw}
+set hv_nmos_bottom [expr {$track(hv,sd_top,pw) - 2.8 - $switch_nmos_w}]
+
+tracks hv gate_low [expr {$hv_nmos_bottom - 1.5}] {GA ra qb}
+tracks hv gate_low [expr {$hv_nmos_bottom - 4.7}] {GB qa rb}
+set dnw_bottom [expr {$hv_nmos_bottom - 8.5}]
+
+set p g5v0d10v5
+# x from the switch axis, width, gate, left and right diffusion
+foreach {x w gate left right} [list \
+    -$pair_device_x 1              HB   OUTG HA   \
+    -8.0            $switch_pmos_w HB   OUTA FA   \
+    -4.8            1              rb   ra   nw   \
+    -1.6            1              qb   OUTR qa   \
+     1.6            1              qa   qb   OUTR \
+     4.8            1              ra   nw   rb   \
+     8.0            $switch_pmos_w HA   FB   OUTB \
+     $pair_device_x 1              HA   HB   OUTG \
+] {
+    transistor hv pfet_$p $w top [expr {$hx + $x}] $hv_pmos_top $gate $left $right nw
+}
+foreach {x w gate left right} [list \
+    -$pair_device_x 1              GB   ING  GA   \
+    -8.0            $switch_nmos_w GB   INA  FA   \
+    -4.8            1              rb   INR  ra   \
+    -1.6            1              qb   pw   qa   \
+     1.6            1              qa   qb   pw   \
+     4.8            1              ra   rb   INR  \
+     8.0            $switch_nmos_w GA   FB   INB  \
+     $pair_device_x 1              GA   GB   ING  \
+] {
+    transistor hv nfet_$p $w bottom [expr {$hx + $x}] $hv_nmos_bottom $gate $left $right pw
+}
+
+# Deep n-well with its n-well ring, and the n-well of the PMOS row joined to it
+set dnw [list [expr {$hx - $dnw_half}] $dnw_bottom [expr {$hx + $dnw_half}] $dnw_top]
+box [um [lindex $dnw 0]] [um [lindex $dnw 1]] [um [lindex $dnw 2]] [um [lindex $dnw 3]]
+sky130::mvdeep_nwell_draw
+rect nwell [expr {$hx - $dnw_half - 0.5}] [expr {$hv_pmos_bottom - 2.4}] \
+    [expr {$hx + $dnw_half + 0.5}] [expr {$dnw_top - 0.5}]
+
+# the ring is tied to nw at the nw track
+set ring_x [expr {[lindex $dnw 0] - 0.03}]
+mcon $ring_x $track(hv,sd_low,nw)
+track_via1 $ring_x $track(hv,sd_low,nw)
+lappend reach(hv,sd_low,nw) $ring_x
+
+# Spines by their distance from the deep n-well. Nets of one phase are kept
+# together: FA, HA and GA apart from FB, HB and GB, and ra and qb apart from
+# rb and qa.
+set hv_spines [dict create]
+foreach {net x} {FA 2.0 HA 3.2 GA 4.4 INA 5.6 OUTA 6.8 ra 8.4 qb 10.0 qa 13.2 rb 14.8} {
+    dict set hv_spines $net [expr {$hx - $dnw_half - $x}]
+}
+foreach {net x} {FB 2.0 HB 3.2 GB 4.4 INB 5.6 OUTB 6.8 INR 8.0 OUTR 9.2} {
+    dict set hv_spines $net [expr {$hx + $dnw_half + $x}]
+}
+draw_tracks hv $hv_spines
+
+# ------------------------------------------------------------------------------
+# Gate-drive pair capacitors
+# ------------------------------------------------------------------------------
+# One row over the switches, mirrored about the switch axis, the A units
+# flipped. Each unit reaches its own plate bus by the same tab as its mirror
+# image, and its top plate the same way into its spine. The met4 levels sit
+# below the row and above the replica straps.
+
+# shared with the flying capacitors
+set tab_w    3.0
+set ck_spine 66.0
+
+# The units are centred on one line, so the tabs of mirror images are equal.
+# Neighbouring met3 plates are 1.34 um apart.
+set pair_plate  [dict create G [expr {$pair_cap_g / 2.0 + 0.2}] H [expr {$pair_cap_h / 2.0 + 0.2}]]
+set pair_half   [tcl::mathfunc::max {*}[dict values $pair_plate]]
+set pair_bottom [expr {$dnw_top + 13.0}]
+set pair_y      [expr {$pair_bottom + $pair_half}]
+set pair_top    [expr {$pair_y + $pair_half}]
+set pair_cka    [expr {$pair_bottom - 2.0}]
+set pair_ckb    [expr {$pair_top + 2.0}]
+set inner_x     [expr {$pair_cap_h / 2.0 + 1.6}]
+set outer_x     [expr {$inner_x + ($pair_cap_h + $pair_cap_g) / 2.0 + 3.2}]
+set f_x         [expr {$inner_x + $pair_cap_h / 2.0 + 1.6}]
+
+set level [dict create G [expr {$pair_bottom - 4.0}] H [expr {$pair_bottom - 6.0}] \
+               F [expr {$pair_bottom - 8.0}]]
+set extend [dict create]
+
+# x from the switch axis, node, branch
+foreach {x kind branch} [list -$outer_x G A -$inner_x H A $inner_x H B $outer_x G B] {
+    set xc [expr {$hx + $x}]
+    set half [dict get $pair_plate $kind]
+    putcap ccp_stage_cap_pair_[string tolower $kind] $xc $pair_y [expr {$branch eq "A"}]
+    if {$branch eq "A"} {
+        rect m3 [expr {$xc - $tab_w / 2}] [expr {$pair_y - $half + 0.5}] \
+            [expr {$xc + $tab_w / 2}] [expr {$pair_cka - 0.8}]
+        via2 $xc $pair_cka 2.4 0.8
+    } else {
+        rect m3 [expr {$xc - $tab_w / 2}] [expr {$pair_y + $half - 0.5}] \
+            [expr {$xc + $tab_w / 2}] [expr {$pair_ckb + 0.8}]
+        via2 $xc $pair_ckb 2.4 0.8
+    }
+    set net $kind$branch
+    set y [dict get $level $kind]
+    via4 $xc $pair_y
+    level_strap $xc $pair_y $y [dict get $hv_spines $net]
+    dict lappend extend $net $y
+}
+
+# CKA bus from the left spine to the inner A tab, CKB from the inner B tab
+# past the right spine to the outer one
+hwire m2 -$ck_spine [expr {$hx - $inner_x + 1.2}] $pair_cka 1.2
+hwire m2 [expr {$hx + $inner_x - 1.2}] [expr {max($hx + $outer_x + 1.2, $ck_spine)}] $pair_ckb 1.2
+
+# ------------------------------------------------------------------------------
+# Flying capacitors
+# ------------------------------------------------------------------------------
 
 # Columns A B B A in every row: the A and B centroids coincide in x and y,
 # and each column's top plates share one met5 strap that crosses no plate of
@@ -242,17 +416,14 @@ set columns {-48 -16 16 48}
 set branches {A B B A}
 set plate_h 14.4
 set row_pitch 36.8
-set row0_bottom 4.0
-set tab_w 3.0
+set row0_bottom [expr {$pair_top + 9.0}]
 set bus_off 2.0
-set ck_spine 66.0
-set f_spine  69.0
-set fa_join -2.5
-set fb_join 113.0
-set fb_route -8.0
+set f_spine 69.0
 
 set first_row_y [expr {$row0_bottom + $plate_h}]
 set last_row_y [expr {$first_row_y + 2 * $row_pitch}]
+set fa_join [expr {$row0_bottom - 6.5}]
+set fb_join [expr {$last_row_y + $plate_h + 6.6}]
 set cka_ys {}
 set ckb_ys {}
 
@@ -280,9 +451,9 @@ for {set r 0} {$r < 3} {incr r} {
     hwire m2 [expr {[lindex $columns 1] - 1.2}] $ck_spine $ckb 1.2
 }
 
-# CKA and CKB spines (met2), the ports of the plates
-vwire m2 -$ck_spine [expr {[lindex $cka_ys 0] - 0.6}] [expr {[lindex $cka_ys end] + 0.6}] 2.0
-vwire m2  $ck_spine [expr {[lindex $ckb_ys 0] - 0.6}] [expr {[lindex $ckb_ys end] + 0.6}] 2.0
+# CKA and CKB spines (met2), the ports of the plates, down to the pair buses
+vwire m2 -$ck_spine [expr {$pair_cka - 0.6}] [expr {[lindex $cka_ys end] + 0.6}] 2.0
+vwire m2  $ck_spine [expr {$pair_ckb - 0.6}] [expr {[lindex $ckb_ys end] + 0.6}] 2.0
 
 # Top-plate straps: FA columns joined below the array, FB columns above it and
 # brought down the right side, both on met5
@@ -295,69 +466,15 @@ foreach x $columns branch $branches {
 }
 hwire m5 [lindex $columns 0] [lindex $columns end] $fa_join 3.0
 hwire m5 [lindex $columns 1] $f_spine $fb_join 3.0
-vwire m5 $f_spine [expr {$fb_route - 1.5}] $fb_join 3.0
+vwire m5 $f_spine $fa_join $fb_join 3.0
 
-# ------------------------------------------------------------------------------
-# Switches in the deep n-well
-# ------------------------------------------------------------------------------
-# PMOS row on top, gates up; NMOS row below, gates down. A side left of the
-# switch axis x = hx, B side mirrored. The axis is right of the stage axis to
-# leave room for the replica capacitors beside the replica logic.
-
-set hx 36.0
-set hv_pmos_top -19.6
-set hv_nmos_bottom -71.9
-
-tracks hv gate_top -14.0 {FA ra qb FB qa rb}
-tracks hv sd_low   -45.6 {FA OUTA ra qb OUTB FB qa rb OUTR nw}
-tracks hv sd_top   -55.6 {FA INA ra qb INR FB INB qa rb pw}
-
-# the empty slot keeps qb and FB apart
-tracks hv gate_low -73.4 {FA ra qb}
-tracks hv gate_low -76.6 {FB qa rb}
-
-set p g5v0d10v5
-# x from the switch axis, width, gate, left and right diffusion
-foreach {x w gate left right} {
-    -8.0 22.5 FB   OUTA FA
-    -4.8 1    rb   ra   nw
-    -1.6 1    qb   OUTR qa
-     1.6 1    qa   qb   OUTR
-     4.8 1    ra   nw   rb
-     8.0 22.5 FA   FB   OUTB
-} {
-    transistor hv pfet_$p $w top [expr {$hx + $x}] $hv_pmos_top $gate $left $right nw
+# FA and FB down between the pair units to their spines, mirror images below
+# the pair row
+hwire m5 [expr {$hx + $f_x}] $f_spine $fa_join 3.0
+foreach net {FA FB} x [list [expr {$hx - $f_x}] [expr {$hx + $f_x}]] {
+    level_strap $x $fa_join [dict get $level F] [dict get $hv_spines $net] 2.0
+    dict lappend extend $net [dict get $level F]
 }
-foreach {x w gate left right} {
-     -8.0 6.3 FB  INA  FA
-     -4.8 1   rb  INR  ra
-     -1.6 1   qb  pw   qa
-      1.6 1   qa  qb   pw
-      4.8 1   ra  rb   INR
-      8.0 6.3 FA  FB   INB
-} {
-    transistor hv nfet_$p $w bottom [expr {$hx + $x}] $hv_nmos_bottom $gate $left $right pw
-}
-
-# Deep n-well with its n-well ring, and the n-well of the PMOS row joined to it
-set dnw [list [expr {$hx - 16.0}] -80.4 [expr {$hx + 16.0}] -12.0]
-box [um [lindex $dnw 0]] [um [lindex $dnw 1]] [um [lindex $dnw 2]] [um [lindex $dnw 3]]
-sky130::mvdeep_nwell_draw
-rect nwell [expr {$hx - 16.5}] -44.5 [expr {$hx + 16.5}] -12.5
-
-# the ring is tied to nw at the nw track
-set ring_x [expr {[lindex $dnw 0] - 0.03}]
-mcon $ring_x $track(hv,sd_low,nw)
-track_via1 $ring_x $track(hv,sd_low,nw)
-lappend reach(hv,sd_low,nw) $ring_x
-
-# ra and qb move together, and so do rb and qa: the two pairs are kept apart
-set hv_spines [dict create]
-foreach {net x} {FA -18.0 INA -19.2 OUTA -20.4 ra -22.0 qb -23.6 qa -26.8 rb -28.4
-                 FB 18.0 INB 19.2 OUTB 20.4 INR 21.6 OUTR 22.8} {
-    dict set hv_spines $net [expr {$hx + $x}]
-}
-draw_tracks hv $hv_spines
 
 # ------------------------------------------------------------------------------
 # Start-up clamp
@@ -367,10 +484,14 @@ draw_tracks hv $hv_spines
 # INA and OUTA spines left of the switches and a VSS spine beside the replica
 # logic.
 
+# The clamp's gate track runs below the switches' gate channel, whose tracks
+# reach out to the replica spines and would cross it.
 set mc_x 3.0
-tracks mc sd_top   -64.4 {INA OUTA VSS}
-tracks mc gate_low -81.2 {INA}
-transistor mc nfet_g5v0d10v5 10 bottom $mc_x -78.5 INA INA OUTA VSS
+set mc_top [expr {$track(hv,sd_top,pw) - 1.6}]
+set mc_gate [expr {$mc_top - 14.1}]
+tracks mc sd_top   $mc_top {INA OUTA VSS}
+tracks mc gate_low [expr {min($mc_gate - 2.7, $dnw_bottom - 0.8)}] {INA}
+transistor mc nfet_g5v0d10v5 10 bottom $mc_x $mc_gate INA INA OUTA VSS
 set vss_spine -45.2
 draw_tracks mc [dict create INA [dict get $hv_spines INA] OUTA [dict get $hv_spines OUTA] \
                     VSS $vss_spine]
@@ -386,7 +507,6 @@ draw_tracks mc [dict create INA [dict get $hv_spines INA] OUTA [dict get $hv_spi
 
 set rcap_x {-21.5 -2.5}
 set rcap_y {-21.0 -41.0}
-set extend [dict create]
 foreach {col row top bottom dy} {
     0 0 ra RXB  5.5
     1 0 qb RY   0.0
@@ -423,19 +543,9 @@ foreach {col row top bottom dy} {
     via2 $xv $yv 0.6 0.6
     dict set plate $bottom [list $xv $yv]
 }
-dict lappend extend FA $fa_join
-dict lappend extend FB $fb_route
 dict lappend extend INA $track(mc,sd_top,INA) $track(mc,gate_low,INA)
 dict lappend extend OUTA $track(mc,sd_top,OUTA)
 draw_spines hv $hv_spines $extend
-
-# FA from the join below the array, FB from the right spine, down to met3
-hwire m5 $f_spine [dict get $hv_spines FB] $fb_route 3.0
-foreach net {FA FB} y [list $fa_join $fb_route] {
-    set xs [dict get $hv_spines $net]
-    via4 $xs $y 1.6 1.6
-    via3 $xs $y 1.2 1.2
-}
 
 # ------------------------------------------------------------------------------
 # Replica clock logic, 1.8 V
@@ -511,16 +621,19 @@ proc track_pin {name x y} {
 foreach {name net chan} {INA INA sd_top INB INB sd_top OUTA OUTA sd_low
                          OUTB OUTB sd_low INR INR sd_top OUTR OUTR sd_low
                          fa FA sd_top fb FB sd_top
+                         ga GA sd_top gb GB sd_top ha HA sd_low hb HB sd_low
                          ra ra sd_top rb rb sd_top qa qa sd_top qb qb sd_top} {
     spine_pin $name [dict get $hv_spines $net] $track(hv,$chan,$net)
 }
-track_pin nw  [lindex $reach(hv,sd_low,nw) 0] $track(hv,sd_low,nw)
-track_pin pw  [lindex $reach(hv,sd_top,pw) 0] $track(hv,sd_top,pw)
+foreach {name chan} {ING sd_top OUTG sd_low nw sd_low pw sd_top} {
+    track_pin $name [lindex $reach(hv,$chan,$name) 0] $track(hv,$chan,$name)
+}
 track_pin VDD [lindex $reach(lv,sd_low,VDD) 0] $track(lv,sd_low,VDD)
 track_pin VSS [lindex $reach(lv,sd_top,VSS) 0] $track(lv,sd_top,VSS)
 spine_pin CLK [dict get $lv_spines CLK] $track(lv,gate_top,CLK)
-pin CKA m2 [expr {-$ck_spine - 0.5}] 50.0 [expr {-$ck_spine + 0.5}] 51.0
-pin CKB m2 [expr {$ck_spine - 0.5}] 50.0 [expr {$ck_spine + 0.5}] 51.0
+set ck_pin [expr {$row0_bottom + 46.0}]
+pin CKA m2 [expr {-$ck_spine - 0.5}] $ck_pin [expr {-$ck_spine + 0.5}] [expr {$ck_pin + 1.0}]
+pin CKB m2 [expr {$ck_spine - 0.5}] $ck_pin [expr {$ck_spine + 0.5}] [expr {$ck_pin + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Output

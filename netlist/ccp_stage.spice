@@ -8,8 +8,16 @@
 * valley. Two unloaded replica doublers make the rails. They take IN and OUT on
 * their own pins (INR, OUTR), so that the switch ammeters of the pump bench
 * see the switches alone.
+*
+* The main switches take their gates from two unloaded pairs on the stage's
+* own plates, never from the loaded flying nodes: GA and GB swing IN to
+* IN + VDD and drive the NMOS, HA and HB swing OUT - VDD to OUT and drive the
+* PMOS. A flying node carries the whole packet, so while the output of a
+* stage is still below its input, a gate tied to the opposite node swings too
+* little and both switch pairs starve. The pairs take IN and OUT on pins of
+* their own (ING, OUTG), apart from the main and replica pins.
 
-.subckt ccp_stage INA INB OUTA OUTB INR OUTR CKA CKB CLK VDD VSS
+.subckt ccp_stage INA INB OUTA OUTB INR OUTR ING OUTG CKA CKB CLK VDD VSS
 
 * ------------------------------------------------------------------------------
 * Flying capacitors
@@ -31,14 +39,37 @@ XCB6 FB CKB sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* W = 2 k C (VSP - V2) / (T ISR), k = 3.55 fitted by make sizing at tt,
-* C = 9.75 pF, T = 100 ns, ISR per um at VGS = VDD and VSB = 0 (held wells)
-* NMOS: VSP - V2 = 0.83 V, ISR = 91.6 A/m, W = 6.3 um
-XMNA FA FB INA  pw sky130_fd_pr__nfet_g5v0d10v5 w=6.3  l=0.5 as=1.83 ad=1.83 ps=13.18 pd=13.18
-XMNB FB FA INB  pw sky130_fd_pr__nfet_g5v0d10v5 w=6.3  l=0.5 as=1.83 ad=1.83 ps=13.18 pd=13.18
-* PMOS: V1 - VSP = 0.97 V, ISR = 29.7 A/m, W = 22.6 um
-XMPA FA FB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 as=6.53 ad=6.53 ps=45.58 pd=45.58
-XMPB FB FA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=0.5 as=6.53 ad=6.53 ps=45.58 pd=45.58
+* W = 2 k C (VSP - V2) / (T ISR) with the pairs driving the gates: k = 3.80
+* fitted by make sizing at tt, C = 9.75 pF, T = 100 ns, VSP the gate level at
+* which a switch stops conducting forward, ISR at the pairs' swing. It gives
+* 6.3 um NMOS and 21.0 um PMOS, where the output is flat. The width sweep of
+* make widths halves both: reverse charge at ff_hot 4.4 % against 8.0 %,
+* open-loop output within 0.3 % of the sweep's maximum at every corner.
+XMNA FA GB INA  pw sky130_fd_pr__nfet_g5v0d10v5 w=3.15  l=0.5 as=0.91 ad=0.91 ps=6.88 pd=6.88
+XMNB FB GA INB  pw sky130_fd_pr__nfet_g5v0d10v5 w=3.15  l=0.5 as=0.91 ad=0.91 ps=6.88 pd=6.88
+XMPA FA HB OUTA nw sky130_fd_pr__pfet_g5v0d10v5 w=11.25 l=0.5 as=3.26 ad=3.26 ps=23.08 pd=23.08
+XMPB FB HA OUTB nw sky130_fd_pr__pfet_g5v0d10v5 w=11.25 l=0.5 as=3.26 ad=3.26 ps=23.08 pd=23.08
+
+* ------------------------------------------------------------------------------
+* Gate-drive pairs
+* ------------------------------------------------------------------------------
+* GA and HA ride CKA, GB and HB ride CKB, so a switch's gate moves with the
+* plate of the opposite branch, as the flying node did. The swing is VDD
+* times C over C plus the node load (switch gate with overlap and Miller,
+* pair devices, wiring), and must stay above 0.9 VDD at cap-low MIM. The caps
+* were sized for switches twice the present width, which the widening bench
+* runs, so there too the pairs swing nearly a full VDD.
+* 0.5 pF against the NMOS gate
+XCGA GA CKA sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCGB GB CKB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* 0.77 pF against the PMOS gate, 40 to 55 fF at 22.5 um with overlap and Miller
+XCHA HA CKA sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCHB HB CKB sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+* Unloaded, the pair devices only restore the low node each half cycle.
+XMGA GA GB ING  pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMGB GB GA ING  pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHA HA HB OUTG nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMHB HB HA OUTG nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------------------
 * Start-up clamp
@@ -104,13 +135,13 @@ XMQPB qb qa OUTR nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.
 * ------------------------------------------------------------------------------
 * Well junctions and wire loads
 * ------------------------------------------------------------------------------
-* The cell is drawn (layout/ccp_stage.tcl) and simulated as extracted, so the
-* elements that stood in for the layout are gone: LVS refuses the ideal
-* capacitors (CJPW pw-nw 150f, CWA/CWB 20f on FA/FB, CPA/CPB 180f on the
-* plates) and the kit's ps2dn diode XDNW (VSS to nw), which Magic extracts
-* only under a photodiode marker. The extracted netlist carries the wells as
-* capacitance and no diode: pw to nw about 130 fF (p-well over deep n-well),
-* nw to VSS about 280 fF (deep n-well to substrate). Forward bias of every
-* junction is held by the stage and pump benches.
+* The cell is drawn and simulated as extracted, so the elements that stood in
+* for the layout are gone: LVS refuses the ideal capacitors (CJPW pw-nw 150f,
+* CWA/CWB 20f on FA/FB, CPA/CPB 180f on the plates) and the kit's ps2dn diode
+* XDNW (VSS to nw), which Magic extracts only under a photodiode marker. The
+* extracted netlist carries the wells as capacitance and no diode: pw to nw
+* about 180 fF (p-well over deep n-well), nw to VSS about 360 fF (deep n-well
+* to substrate). Forward bias of every junction is held by the stage and pump
+* benches.
 
 .ends ccp_stage

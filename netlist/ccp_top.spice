@@ -20,8 +20,8 @@ XB2B P1 CK2B VDD VSS ccp_clkbuf
 * ------------------------------------------------------------------------------
 * Pump
 * ------------------------------------------------------------------------------
-XS1 VDD  VDD  VMID VMID VDD  VMID CK1A CK1B CLK VDD VSS ccp_stage
-XS2 VMID VMID VOUT VOUT VMID VOUT CK2A CK2B CLK VDD VSS ccp_stage
+XS1 VDD  VDD  VMID VMID VDD  VMID VDD  VMID CK1A CK1B CLK VDD VSS ccp_stage
+XS2 VMID VMID VOUT VOUT VMID VOUT VMID VOUT CK2A CK2B CLK VDD VSS ccp_stage
 
 XCO VOUT VSS ccp_cout
 

@@ -1,18 +1,21 @@
 # ==============================================================================
-# widen.tcl  Open-loop drop with every stage switch twice as wide
+# widen.tcl  Stage switch scaling, widen bench and width sweep
 # ==============================================================================
 #
-#   tclsh scripts/widen.tcl double IN OUT     write IN with the stage MOS doubled
-#   tclsh scripts/widen.tcl run               the widen bench under signoff
+#   tclsh scripts/widen.tcl double IN OUT           write IN with the stage MOS doubled
+#   tclsh scripts/widen.tcl scale FACTOR IN OUT     write IN with the stage MOS scaled
+#   tclsh scripts/widen.tcl run                     the widen bench under signoff
+#   tclsh scripts/widen.tcl sweep                   the width sweep under signoff
 
 source [file join [file dirname [info script]] files.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 
 set stages   {ccp_stage}
 set switches {xmna xmnb xmpa xmpb}
+set factors  {0.5 0.71 1 1.41 2}
 
 # ------------------------------------------------------------------------------
-# Netlist doubling
+# Netlist scaling
 # ------------------------------------------------------------------------------
 
 # Join continuation lines, so that every device is one logical line.
@@ -38,8 +41,20 @@ proc number {text} {
     return $value
 }
 
-# Width and junction areas double, and each perimeter grows by twice the added width.
-proc double_device {line} {
+# A plain positive number, so that a garbled factor never reaches a netlist
+proc scale_factor {text} {
+    if {![regexp {^[+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$} $text]} {
+        error "not a scale factor: $text"
+    }
+    set factor [expr {double($text)}]
+    if {$factor <= 0 || $factor == Inf} {
+        error "not a positive finite scale factor: $text"
+    }
+    return $factor
+}
+
+# Width and junction areas scale, and each perimeter grows by twice the added width.
+proc scale_device {line factor} {
     set words [regexp -all -inline {\S+} $line]
     set sizes [dict create]
     set index 0
@@ -57,11 +72,11 @@ proc double_device {line} {
     set width [number [lindex [dict get $sizes w] 1]]
     foreach key {w as ad} {
         lassign [dict get $sizes $key] at value
-        lset words $at "$key=[expr {2.0 * [number $value]}]"
+        lset words $at "$key=[expr {$factor * [number $value]}]"
     }
     foreach key {ps pd} {
         lassign [dict get $sizes $key] at value
-        lset words $at "$key=[expr {[number $value] + 2.0 * $width}]"
+        lset words $at "$key=[expr {[number $value] + 2.0 * ($factor - 1.0) * $width}]"
     }
     return [join $words " "]
 }
@@ -88,10 +103,11 @@ proc is_switch {words} {
     return [expr {$flying > 0 && $port > 0}]
 }
 
-proc double_stages {text stages} {
+proc scale_stages {text stages factor} {
+    set factor [scale_factor $factor]
     set output {}
     set inside ""
-    set doubled 0
+    set scaled 0
     foreach line [logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -106,15 +122,15 @@ proc double_stages {text stages} {
             }
             set inside ""
         } elseif {[lsearch -exact $stages $inside] >= 0 && [is_switch $words]} {
-            set line [double_device $line]
-            incr doubled
+            set line [scale_device $line $factor]
+            incr scaled
         }
         lappend output $line
     }
     if {$inside ne ""} {
         error "subcircuit $inside is never closed"
     }
-    if {$doubled == 0} {
+    if {$scaled == 0} {
         error "no MOS found in [join $stages {, }]"
     }
     return [join $output \n]
@@ -124,35 +140,84 @@ proc double_stages {text stages} {
 # Bench
 # ------------------------------------------------------------------------------
 
-# Run the pump deck on one netlist and return its open-loop output.
-proc open_loop {name netlist} {
-    global env
-    set found [regexp -line {^vout_open\s*=\s*(\S+)$} [run_deck $name bench/pump.sp $netlist] -> value]
-    if {!$found || ![string is double -strict $value]} {
-        error "no vout_open in [file join $env(SIGNOFF_DIR) $name.log]"
+# One figure that a deck printed as "name = value"
+proc figure {log name} {
+    set pattern {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line "^$name\\s*=\\s*($pattern)\\s*\$" $log -> value]} {
+        error "no $name"
     }
     return $value
 }
 
-proc run_bench {stages} {
+proc pump_figures {name netlist names} {
+    global env
+    set log [run_deck $name bench/pump.sp $netlist]
+    set values {}
+    foreach figure_name $names {
+        if {[catch {figure $log $figure_name} value]} {
+            error "$value in [file join $env(SIGNOFF_DIR) $name.log]"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc require_env {} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
+}
+
+# ------------------------------------------------------------------------------
+# Widen bench
+# ------------------------------------------------------------------------------
+
+proc run_bench {stages} {
+    global env
+    require_env
     set wide [file join $env(SIGNOFF_DIR) wide.spice]
-    write_file $wide [double_stages [read_file $env(SIGNOFF_NETLIST)] $stages]
-    set chosen [open_loop chosen $env(SIGNOFF_NETLIST)]
-    set doubled [open_loop doubled $wide]
+    write_file $wide [scale_stages [read_file $env(SIGNOFF_NETLIST)] $stages 2]
+    set chosen [pump_figures chosen $env(SIGNOFF_NETLIST) vout_open]
+    set doubled [pump_figures doubled $wide vout_open]
     puts "vout_chosen = $chosen"
     puts "vout_doubled = $doubled"
     puts "drop_pct = [expr {100.0 * ($chosen - $doubled) / $chosen}]"
 }
 
 # ------------------------------------------------------------------------------
+# Width sweep
+# ------------------------------------------------------------------------------
+
+# Figures are named by the factor in hundredths (reverse_pct_071 at 0.71).
+proc factor_tag {factor} {
+    format %03d [expr {round(100.0 * [scale_factor $factor])}]
+}
+
+# One pump run a width, one after the other, so a corner holds one ngspice.
+proc run_sweep {stages factors} {
+    global env
+    require_env
+    foreach factor $factors {
+        set tag [factor_tag $factor]
+        set netlist [file join $env(SIGNOFF_DIR) width_$tag.spice]
+        write_file $netlist [scale_stages [read_file $env(SIGNOFF_NETLIST)] $stages $factor]
+        lassign [pump_figures width_$tag $netlist {vout_open reverse_pct}] vout reverse
+        puts "vout_open_$tag = $vout"
+        puts "reverse_pct_$tag = $reverse"
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+
+# The tests source this file in an interpreter of their own and skip this part.
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 
 switch -- [lindex $argv 0] {
     double {
@@ -160,13 +225,24 @@ switch -- [lindex $argv 0] {
             puts stderr "usage: widen.tcl double IN OUT"
             exit 2
         }
-        write_file [lindex $argv 2] [double_stages [read_file [lindex $argv 1]] $stages]
+        write_file [lindex $argv 2] [scale_stages [read_file [lindex $argv 1]] $stages 2]
+    }
+    scale {
+        if {[llength $argv] != 4} {
+            puts stderr "usage: widen.tcl scale FACTOR IN OUT"
+            exit 2
+        }
+        lassign [lrange $argv 1 end] factor input output
+        write_file $output [scale_stages [read_file $input] $stages $factor]
     }
     run {
         run_bench $stages
     }
+    sweep {
+        run_sweep $stages $factors
+    }
     default {
-        puts stderr "usage: widen.tcl double IN OUT | run"
+        puts stderr "usage: widen.tcl double IN OUT | scale FACTOR IN OUT | run | sweep"
         exit 2
     }
 }

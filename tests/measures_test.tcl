@@ -1,0 +1,129 @@
+# ==============================================================================
+# measures_test.tcl  Tests of the junction, swing and drive measures
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set work [work_folder measures_test]
+
+# The decks run in the scratch folder, so their includes are made absolute
+proc simulate {name} {
+    global root cases work
+    set channel [open [file join $cases $name.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        lappend body $line
+    }
+
+    set channel [open [file join $work $name.sp] w]
+    puts $channel [join $body \n]
+    close $channel
+    set channel [open [file join $work .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset norefvalue"
+    close $channel
+
+    set log [file join $work $name.log]
+    set status [catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh $work $name.sp >& $log}]
+    set text ""
+    if {[file exists $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+    }
+    return [list $status $text]
+}
+
+proc figure {log name} {
+    if {[regexp -line "^$name = (\\S+)\$" $log -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+proc near {value expected tolerance} {
+    expr {$value ne "" && abs($value - $expected) <= $tolerance}
+}
+
+# A refused run stops on the include's error line, non-zero, with no figure
+proc refused {name figures} {
+    lassign [simulate $name] status log
+    foreach key $figures {
+        if {[regexp -line "^$key = " $log]} {
+            return 0
+        }
+    }
+    expr {$status != 0 && [regexp -line {^ERROR: .*figures withheld$} $log]}
+}
+
+set junction_figures {fwd_max_v vgate_max_v vjunction_max_v}
+
+# ------------------------------------------------------------------------------
+# Junctions: known figures, worst in either stage
+# ------------------------------------------------------------------------------
+
+foreach {name stage} {measures_junctions_known 1 measures_junctions_second 2} {
+    lassign [simulate $name] status log
+    check "junctions, worst in stage $stage, run"      {$status == 0}
+    check "forward bias, worst in stage $stage"        {[near [figure $log fwd_max_v] 0.3 0.001]}
+    check "gate voltage, worst in stage $stage"        {[near [figure $log vgate_max_v] 5.0 0.001]}
+    check "junction voltage, worst in stage $stage"    {[near [figure $log vjunction_max_v] 5.5 0.001]}
+}
+
+# ------------------------------------------------------------------------------
+# Junctions: missing nodes and empty windows are refused
+# ------------------------------------------------------------------------------
+
+check "junctions, stage 1 without HB, refused"        {[refused measures_junctions_nohb_first $junction_figures]}
+check "junctions, stage 2 without HB, refused"        {[refused measures_junctions_nohb_second $junction_figures]}
+check "junctions, unknown input node, refused"        {[refused measures_junctions_badin $junction_figures]}
+check "junctions, window after the run, refused"      {[refused measures_junctions_late $junction_figures]}
+
+# ------------------------------------------------------------------------------
+# Pair swing: known figure, worst in either stage, skipped cycle
+# ------------------------------------------------------------------------------
+
+foreach {name stage} {measures_swing_known 1 measures_swing_second 2} {
+    lassign [simulate $name] status log
+    check "swing, worst in stage $stage, run"  {$status == 0}
+    check "swing, worst in stage $stage"       {[near [figure $log swing_min_pct] 90 0.1]}
+}
+
+lassign [simulate measures_swing_skip] status log
+check "swing, skipped cycle, run"          {$status == 0}
+check "swing, skipped cycle passed over"   {[near [figure $log swing_min_pct] 90 0.1]}
+
+# ------------------------------------------------------------------------------
+# Pair swing: missing nodes and empty windows are refused
+# ------------------------------------------------------------------------------
+
+check "swing, stage 1 without HB, refused"      {[refused measures_swing_nohb_first swing_min_pct]}
+check "swing, stage 2 without HB, refused"      {[refused measures_swing_nohb_second swing_min_pct]}
+check "swing, unknown plate node, refused"      {[refused measures_swing_badplate swing_min_pct]}
+check "swing, window after the run, refused"    {[refused measures_swing_late swing_min_pct]}
+check "swing, window past the run, refused"      {[refused measures_swing_overrun swing_min_pct]}
+
+# ------------------------------------------------------------------------------
+# Gate drive: known figure, worst in either stage
+# ------------------------------------------------------------------------------
+
+foreach {name stage} {measures_drive_known 1 measures_drive_second 2} {
+    lassign [simulate $name] status log
+    check "drive, worst in stage $stage, run"  {$status == 0}
+    check "drive, worst in stage $stage"       {[near [figure $log drive_min_pct] 90 0.1]}
+}
+
+# ------------------------------------------------------------------------------
+# Gate drive: missing nodes and empty windows are refused
+# ------------------------------------------------------------------------------
+
+check "drive, stage 1 without HB, refused"         {[refused measures_drive_nohb_first drive_min_pct]}
+check "drive, no VDD node, refused"                {[refused measures_drive_nosupply drive_min_pct]}
+check "drive, stage 2 without HB, refused"         {[refused measures_drive_nohb_second drive_min_pct]}
+check "drive, unknown input node, refused"         {[refused measures_drive_badin drive_min_pct]}
+check "drive, window after the run, refused"       {[refused measures_drive_late drive_min_pct]}
+
+finish $work

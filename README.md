@@ -6,10 +6,13 @@ an on-chip NMOS high-side load switch from a 1.62 to 1.98 V supply over
 to about three times VDD. A res_high_po divider, a trim mux and a clocked
 comparator skip clock cycles to hold the output at the selected code. The
 flying capacitors are 9.75 pF a branch and the output reservoir 62.5 pF. The
-switches are sized by the time-response method for reverse current. Each
-stage holds its n-well at IN + VDD and its isolated p-well at OUT - VDD, from
-two small replica doublers that run with the clock, and a substrate clamp
-holds its output near IN minus a threshold at start-up.
+switches are sized by the time-response method for reverse current, and
+their width is then chosen on reverse charge as well as output. They take
+their gates from two small unloaded pairs on the stage's own plates, so they
+have nearly a full VDD of gate drive from the first plate edge. Each stage
+holds its n-well at IN + VDD and its isolated p-well at OUT - VDD, from two
+small replica doublers that run with the clock, and a substrate clamp holds
+its output near IN minus a threshold at start-up.
 
 ## 1. Block diagram
 
@@ -118,7 +121,7 @@ A picture of each drawn cell is in `doc/` (`layout_CELL.png`).
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
 | ccp_clkbuf | 9.00 x 16.30 um | 146.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.21 ns at tt, 0.21 ns at ss_cold, 0.23 ns at ff_hot, extracted) |
-| ccp_stage | 137.5 x 196.0 um | 26,950 um2 | Largest junction forward bias at most 0.4 V (0.143 to 0.154 V over tt, ss_cold and ff_hot, worst at tt, extracted, stage 1 open loop at 20 uA) |
+| ccp_stage | 149.5 x 215.4 um | 32,201 um2 | Largest junction forward bias at most 0.4 V (0.162 to 0.176 V over tt, ss_cold and ff_hot, worst at tt, extracted, stage 1 open loop at 20 uA) |
 
 ## 5. Use
 
@@ -130,7 +133,8 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 | `make regulate` | builds the controller netlist and runs the main bench (regulation at the typical corner) |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
-`make sizing` reruns the switch-sizing fit recorded in `doc/sizing.rst`,
+`make sizing` reruns the switch-sizing fit and `make widths` the width sweep, both recorded in
+`doc/sizing.rst`,
 `make model-records` reruns the closed-loop records of the pump model in `doc/model.rst`, and
 `make layout` draws the finished cells into `build/layout/` with Magic.
 `make flow` places and routes `ccp_ctrl` with the OpenROAD flow into `build/flow/`,
