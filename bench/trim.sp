@@ -17,6 +17,7 @@ VT2  T2S  0 pwl(0 {vdd} 9.2u {vdd} 9.201u 0)
 .include bench/drive.inc
 IL VOUT VSSI 20u
 CL VOUT VSSI 50p
+.csparam half_rail={vdd/2}
 
 * just above code 7, wells on their rails
 .ic v(VOUT)=4.45 v(xtop.vmid)={vdd+1.2}
@@ -32,46 +33,13 @@ run
 let vo = v(VOUT) - v(VSSI)
 let pump = v(xtop.pump_en) - v(VSSI)
 
-* Mean output of each code over whole skip periods, from its first burst
-* start to its last, so that the output capacitors hold the same charge at
-* both ends. A fixed window that cuts a skip period reads up to 25 mV off at
-* code 0, where the ripple is largest.
-let codes = vector(8)
-let short = 0
-foreach code 7 6 5 4 3 2 1 0
-  let from = 2.6e-6 + (6 - $code)*2.2e-6 + 50e-9
-  let to = from + 2.15e-6
-  * code 7 from after the burst that enable starts from the typed-in state
-  if $code = 7
-    let from = 0.6e-6
-    let to = 2.6e-6
-  end
-  let first = -1
-  let last = -1
-  meas tran first when pump={vdd/2} rise=1 from=$&from to=$&to
-  meas tran last when pump={vdd/2} rise=last from=$&from to=$&to
-  if (first < 0) | (last - first < 0.3e-6)
-    let short = short + 1
-  else
-    meas tran vcode avg vo from=$&first to=$&last
-    let codes[$code] = vcode
-  end
-end
-if short > 0
-  echo "ERROR: $&short codes without a whole skip period, figures withheld"
-  quit 1
-end
-let steps = codes[1,7] - codes[0,6]
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
-let vout_code0 = codes[0]
-let vout_code1 = codes[1]
-let vout_code2 = codes[2]
-let vout_code3 = codes[3]
-let vout_code4 = codes[4]
-let vout_code5 = codes[5]
-let vout_code6 = codes[6]
-let vout_code7 = codes[7]
+* each code's window, from 50 ns after its change to the next one; code 7
+* from after the burst that enable starts from the typed-in state
+let code_from = 2.6e-6 + (6 - vector(8))*2.2e-6 + 50e-9
+let code_to = code_from + 2.15e-6
+let code_from[7] = 0.6e-6
+let code_to[7] = 2.6e-6
+.include bench/code_means.inc
 
 print vout_code0
 print vout_code1

@@ -1,5 +1,5 @@
 # ==============================================================================
-# measures_test.tcl  Tests of the junction, swing and drive measures
+# measures_test.tcl  Tests of the stage and trim measures
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -125,5 +125,31 @@ check "drive, no VDD node, refused"                {[refused measures_drive_nosu
 check "drive, stage 2 without HB, refused"         {[refused measures_drive_nohb_second drive_min_pct]}
 check "drive, unknown input node, refused"         {[refused measures_drive_badin drive_min_pct]}
 check "drive, window after the run, refused"       {[refused measures_drive_late drive_min_pct]}
+
+# ------------------------------------------------------------------------------
+# Trim code means: known levels, extreme steps at either end
+# ------------------------------------------------------------------------------
+
+set trim_figures {vout_code0 vout_code1 vout_code7 step_min step_max}
+
+lassign [simulate measures_trim_known] status log
+check "trim, known levels, run"             {$status == 0}
+check "trim, code 0 over whole periods"     {[near [figure $log vout_code0] 3.74 0.001]}
+check "trim, code 1 over whole periods"     {[near [figure $log vout_code1] 3.83 0.001]}
+check "trim, code 7 over whole periods"     {[near [figure $log vout_code7] 4.46 0.001]}
+check "trim, smallest step at code 0"       {[near [figure $log step_min] 0.09 0.001]}
+check "trim, largest step at code 1"        {[near [figure $log step_max] 0.12 0.001]}
+
+lassign [simulate measures_trim_reversed] status log
+check "trim, reversed steps, run"           {$status == 0}
+check "trim, smallest step at code 6"       {[near [figure $log step_min] 0.09 0.001]}
+check "trim, largest step at code 5"        {[near [figure $log step_max] 0.12 0.001]}
+
+# ------------------------------------------------------------------------------
+# Trim code means: short windows and a missing PUMP_EN are refused
+# ------------------------------------------------------------------------------
+
+check "trim, code without a skip period, refused" {[refused measures_trim_short $trim_figures]}
+check "trim, no PUMP_EN, refused"                 {[refused measures_trim_nopump $trim_figures]}
 
 finish $work
