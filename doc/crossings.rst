@@ -13,7 +13,7 @@ netlists it ran on.
 ``make crossings`` runs the regulate and startup benches at four crossing
 corners (``bench/crossings.toml``), each with resistors and capacitors of
 the other sense to its devices. The table gives the run on the circuit of
-commit CROSS_COMMIT, whose stages take their gates from the gate-drive
+commit e095a36, whose stages take their gates from the gate-drive
 pairs, with the stage, plate drivers and clock generator extracted and the
 other blocks as schematics. Every row of the two benches is met at every
 crossing, and the worst start-up of the range stays at the ss_cold

@@ -167,10 +167,10 @@ on the stage's own plates, GA and GB (IN to IN + VDD) for the NMOS and HA
 and HB (OUT - VDD to OUT) for the PMOS, with pins of their own. They carry
 only gate capacitance, so they swing nearly a full VDD from the first plate
 edge whatever the flying nodes do. With the core extracted and the switches
-at their present width, the start-up to 90 % takes START_SS us at ss_cold,
-START_TT us at tt and START_FF us at ff_hot, VMID stays below VDD for
-VMID_SS us at ss_cold, and the largest junction forward bias from enable to
-regulation is JUNC_SU V (sign-off run of RUN_COMMIT).
+at their present width, the start-up to 90 % takes 2.72 us at ss_cold,
+1.87 us at tt and 1.50 us at ff_hot, VMID stays below VDD for
+0.91 us at ss_cold, and the largest junction forward bias from enable to
+regulation is 0.21 V (sign-off run of e095a36).
 
 After a long disable the pair nodes sit at a level set by leakage (on the
 schematic at tt HA and HB rest 0.4 V above OUT), so in the first half

@@ -158,10 +158,10 @@ flat, so halving the switches costs little output. The reverse charge that
 decides the choice comes from the plate crossing (section 5), which the fit
 of section 2 does not model. ccp_stage takes half the first-cut width in
 both stages, and the drawn stage was redrawn with it. In the sign-off run
-of WIDTH_RUN with this width, the worst reverse charge is WIDTH_REV % at
-ff_hot (WIDTH_MIS % over three mismatch samples there), the widening row
-reads WIDTH_WIDEN % (doubled switches raise the output), and start-up to
-90 % takes WIDTH_START us at ss_cold.
+of e095a36 with this width, the worst reverse charge is 4.48 % at
+ff_hot (4.01 to 4.66 % over three mismatch samples there), the widening row
+reads -0.28 % (doubled switches raise the output), and start-up to
+90 % takes 2.72 us at ss_cold.
 
 5. Reverse charge at ff_hot
 ===========================

@@ -54,57 +54,61 @@ corners, the trim table at each corner, the timing of EN, TRIM and READY, and th
 
 ## 3. Results
 
-The table below is the `spec/table.md` of `signoff run signoff/ccp.toml` at commit b25eaf3 on
-this machine (8 cores); CI on a clean clone of the commit that adds the datasheet runs the same
-benches on the same circuit. "With the core extracted" means that the stages, plate drivers and
-clock generator ran as extracted layout (capacitance only), while the divider, comparator,
-output capacitor and controller (mapped to kit cells) ran as schematics. Block rows of the
-comparator, divider and controller are from their schematics, the model rows from the
-real-number model fitted at each corner on the extracted core, and the flow rows from
-`ccp_ctrl` placed and routed by the OpenROAD flow. The sign-off command itself prints "on the
-schematic" for every simulated row, because it labels a run by its undrawn blocks. Open rows
-are listed with their figures in `signoff/pending`, and the datasheet, `doc/datasheet.rst`,
-gives every figure by corner.
+The table below is the `spec/table.md` of `signoff run signoff/ccp.toml` at commit e095a36 on
+this machine (8 cores); CI on a clean clone runs the same benches on the same circuit. "With the
+core extracted" means that the stages, plate drivers and clock generator ran as extracted layout
+(capacitance only), while the divider, comparator, output capacitor and controller (mapped to
+kit cells) ran as schematics. Block rows of the comparator, divider and controller are from their
+schematics, the model rows from the real-number model fitted at each corner on the extracted
+core, and the flow rows from `ccp_ctrl` placed and routed by the OpenROAD flow. The sign-off
+command itself prints "on the schematic" for every simulated row, because it labels a run by
+its undrawn blocks. Open rows are listed with their figures in `signoff/pending`, and the
+datasheet, `doc/datasheet.rst`, gives every figure by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0021 | V | tt | 4.0021 | 4.0021 | met with the core extracted |
-| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.024 | V | ff_hot | 3.9881 | 4.024 | met with the core extracted |
-| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.14269 | V | ff_hot | 0.083141 | 0.14269 | met with the core extracted |
-| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0477 | V | ff_hot sample 3 | 3.9755 | 4.0477 | met with the core extracted |
-| Time from enable to 90% of the final output at 20 uA | at most 10 | 10.439 | us | ss_cold | 2.5011 | 10.439 | missed with the core extracted |
-| Supply current in regulation with no load | at most 80 | 32.275 | uA | tt | 32.275 | 32.275 | met with the core extracted |
-| Output at code 0, low end of the trim span | at most 3.7 | 3.6924 | V | tt | 3.6924 | 3.6924 | met with the core extracted |
-| Output at code 7, high end of the trim span | at least 4.4 | 4.4045 | V | tt | 4.4045 | 4.4045 | met with the core extracted |
-| Smallest step between adjacent codes | at least 0.07 | 0.094814 | V | tt | 0.094814 | 0.094814 | met with the core extracted |
-| Largest step between adjacent codes | at most 0.13 | 0.10915 | V | tt | 0.10915 | 0.10915 | met with the core extracted |
-| Largest reverse over forward charge of any switch, open loop at 20 uA | at most 10 | 8.287 | % | ff_hot | 5.8398 | 8.287 | met with the core extracted |
-| Reverse over forward charge, stretch goal | at most 5 | 8.287 | % | ff_hot | 5.8398 | 8.287 | missed with the core extracted (stretch) |
-| Open-loop output drop at 20 uA with every switch twice as wide | at most 2 | 0.45092 | % | ss_cold | 0.45092 | 0.45092 | met with the core extracted |
-| Power efficiency in regulation at 20 uA | at least 45 | 46.582 | % | tt | 46.582 | 46.582 | met with the core extracted (stretch) |
-| Model against transistors, open-loop output at 20 uA | at most 3 | 0.0959 | % | ff_hot | 0.0827 | 0.0959 | met (model against the extracted core) |
+| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0007 | V | tt | 4.0007 | 4.0007 | met with the core extracted |
+| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0292 | V | ff_hot | 3.9946 | 4.0292 | met with the core extracted |
+| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.14264 | V | ff_hot | 0.084205 | 0.14264 | met with the core extracted |
+| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0432 | V | ff_hot sample 7 | 3.9816 | 4.0432 | met with the core extracted |
+| Time from enable to 90% of the final output at 20 uA | at most 10 | 2.7186 | us | ss_cold | 1.5018 | 2.7186 | met with the core extracted |
+| Supply current in regulation with no load | at most 80 | 30.882 | uA | tt | 30.882 | 30.882 | met with the core extracted |
+| Output at code 0, low end of the trim span | at most 3.7 | 3.6901 | V | tt | 3.6901 | 3.6901 | met with the core extracted |
+| Output at code 7, high end of the trim span | at least 4.4 | 4.4114 | V | tt | 4.4114 | 4.4114 | met with the core extracted |
+| Smallest step between adjacent codes | at least 0.07 | 0.093032 | V | tt | 0.093032 | 0.093032 | met with the core extracted |
+| Largest step between adjacent codes | at most 0.13 | 0.11292 | V | tt | 0.11292 | 0.11292 | met with the core extracted |
+| Largest reverse over forward charge of any switch, open loop at 20 uA | at most 10 | 4.4779 | % | ff_hot | 3.421 | 4.4779 | met with the core extracted |
+| Reverse over forward charge, stretch goal | at most 5 | 4.4779 | % | ff_hot | 3.421 | 4.4779 | met with the core extracted (stretch) |
+| Open-loop output drop at 20 uA with every switch twice as wide | at most 2 | -0.27681 | % | ss_cold | -0.27681 | -0.27681 | met with the core extracted |
+| Power efficiency in regulation at 20 uA | at least 45 | 46.758 | % | tt | 46.758 | 46.758 | met with the core extracted (stretch) |
+| Model against transistors, open-loop output at 20 uA | at most 3 | 0.1881 | % | ff_hot | 0.0391 | 0.1881 | met (model against the extracted core) |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and model; reset test also on mapped cells) |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and model; reset test also on mapped cells) |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met (routed by the OpenROAD flow) |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 9.426 | ns | tt | 9.426 | 9.426 | met (routed by the OpenROAD flow) |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1491 | ns | tt | 0.1491 | 0.1491 | met (routed by the OpenROAD flow) |
-| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.085976 | V | ss_cold | 0.062431 | 0.085976 | met with the core extracted |
-| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 0.17043 | V | ff_hot | 0.09161 | 0.17043 | met with the core extracted |
-| Largest forward bias of any stage junction, open loop at 20 uA | at most 0.4 | 0.22066 | V | ff_hot | 0.1638 | 0.22066 | met with the core extracted |
-| Spread of the four bottom-plate crossings at a phase change | at most 0.2 | 0.13 | ns | ss_cold | 0.04 | 0.13 | met with the core extracted |
-| Largest terminal-to-terminal voltage of a stage MOS, open loop | at most 5.5 | 2.0826 | V | ff_hot | 1.6899 | 2.0826 | met with the core extracted |
+| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.14666 | V | tt | 0.13374 | 0.14666 | met with the core extracted |
+| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 0.21299 | V | ss_cold | 0.14656 | 0.21299 | met with the core extracted |
+| Largest forward bias of any stage junction, open loop at 20 uA | at most 0.4 | 0.24588 | V | ff_hot | 0.1808 | 0.24588 | met with the core extracted |
+| Spread of the four bottom-plate crossings at a phase change | at most 0.2 | 0.14 | ns | ss_cold | 0.04 | 0.14 | met with the core extracted |
+| Largest gate-oxide voltage of a stage MOS, open loop | at most 5.5 | 3.884 | V | ff_hot | 3.1247 | 3.884 | met with the core extracted |
+| Largest gate-oxide voltage of a stage MOS from enable to regulation | at most 5.5 | 4.4873 | V | ff_hot | 3.6934 | 4.4873 | met with the core extracted |
+| Largest drain, source or well junction voltage of a stage MOS, open loop | at most 10.5 | 5.7078 | V | ff_hot | 4.5906 | 5.7078 | met with the core extracted |
+| Smallest plate-edge swing of the gate-drive pairs over their plates' swing, from the first plate edge | at least 90 | 94.301 | % | ss_cold | 94.301 | 94.778 | met with the core extracted |
+| Smallest gate drive of the main switches over VDD, open loop at 20 uA | at least 90 | 94.232 | % | ss_cold | 94.232 | 94.961 | met with the core extracted |
+| Time VMID spends below VDD after enable | at most 1 | 0.90554 | us | ss_cold | 0.62035 | 0.90554 | met with the core extracted |
 | Time constant from VOUT to TAP, worst code | at most 30 | 3.999 | ns | ss_cold | 2.4636 | 3.999 | met on the schematic |
-| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 33.28 | % | ss_cold | 16.007 | 33.28 | met with the core extracted |
-| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 99.999 | % | ss_cold | 13.312 | 99.999 | missed with the core extracted |
-| Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.84 | ns | tt | 110.84 | 110.84 | met with the core extracted |
-| Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9978 | V | tt | 3.9978 | 3.9978 | met with the core extracted |
-| Supply current in regulation with no load, every corner | at most 80 | 39.462 | uA | ff_hot | 28.49 | 39.462 | met with the core extracted |
-| Largest reverse over forward charge of any switch, mismatch samples | at most 10 | 8.6567 | % | ff_hot sample 1 | 7.4175 | 8.6567 | met with the core extracted |
+| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 28.506 | % | ss_cold | 11.087 | 28.506 | met with the core extracted |
+| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.287 | % | ss_cold | 6.6521 | 33.287 | met with the core extracted |
+| Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.85 | ns | tt | 110.85 | 110.85 | met with the core extracted |
+| Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9976 | V | tt | 3.9976 | 3.9976 | met with the core extracted |
+| Supply current in regulation with no load, every corner | at most 80 | 46.442 | uA | ff_hot | 27.102 | 46.442 | met with the core extracted |
+| Largest reverse over forward charge of any switch, mismatch samples | at most 10 | 4.6631 | % | ff_hot sample 1 | 4.0146 | 4.6631 | met with the core extracted |
 | Spread of the four bottom-plate crossings, mismatch samples | at most 0.2 | 0.04 | ns | ff_hot sample 2 | 0.03 | 0.04 | met with the core extracted |
-| Smallest step between adjacent codes, model in closed loop at 20 uA | at least 0.07 | 0.093241 | V | ff_hot | 0.093241 | 0.097542 | met (model fitted on the extracted core) |
-| Largest step between adjacent codes, model in closed loop at 20 uA | at most 0.13 | 0.11299 | V | ff_hot | 0.10713 | 0.11299 | met (model fitted on the extracted core) |
-| Fastest 10-90% bottom-plate edge | at least 0.5 | 0.14677 | ns | ff_hot | 0.14677 | 0.223 | missed with the core extracted |
-| Slowest 10-90% bottom-plate edge | at most 1 | 0.24372 | ns | ss_cold | 0.22387 | 0.24372 | met with the core extracted |
+| Smallest step between adjacent codes, model in closed loop at 20 uA | at least 0.07 | 0.094435 | V | ff_hot | 0.094435 | 0.095671 | met (model fitted on the extracted core) |
+| Largest step between adjacent codes, model in closed loop at 20 uA | at most 0.13 | 0.11019 | V | ss_cold | 0.10706 | 0.11019 | met (model fitted on the extracted core) |
+| Fastest 10-90% bottom-plate edge | at least 0.5 | 0.15547 | ns | ff_hot | 0.15547 | 0.23344 | missed with the core extracted |
+| Slowest 10-90% bottom-plate edge | at most 1 | 0.25165 | ns | ss_cold | 0.22584 | 0.25165 | met with the core extracted |
 | Clock to CMP with TAP 2 mV from VREF | at most 10 | 2.2603 | ns | ss_cold | 0.44463 | 2.2603 | met on the schematic |
 | Failed checks of the controller's transistor-level deck | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (mapped cells) |
 
