@@ -10,6 +10,16 @@ res_high_po divider, a trim mux and a clocked comparator skip clock cycles
 to hold the output at the selected code, and READY tells the load switch
 that the output has reached regulation.
 
+The main switches of each stage (3.15 um NMOS, 11.25 um PMOS) take their
+gates from two small gate-drive pairs on the stage's own plates, not from
+the loaded flying nodes. GA and GB swing from IN to IN + VDD and drive the
+NMOS switches, and HA and HB swing from OUT - VDD to OUT and drive the
+PMOS switches. The pairs carry only gate load, so they swing nearly a full
+VDD from the first plate edge, even while the output of a stage is still
+below its input. They take IN and OUT on pins of their own (ING, OUTG).
+Each stage holds its n-well at IN + VDD and its isolated p-well at
+OUT - VDD from two small replica doublers.
+
 Every figure below names the run that made it and where it comes from:
 
 - extracted: the whole circuit with the stage, plate drivers and clock
@@ -17,11 +27,11 @@ Every figure below names the run that made it and where it comes from:
   divider, comparator, output capacitor and controller (mapped to kit
   cells) as schematics;
 - schematic: a block bench on the block's schematic;
-- model: the real-number model, fitted at the corner (``doc/model.rst``).
+- model: the real-number model, fitted at the corner ("ccp pump model").
 
-Unless a row says otherwise, the run is ``signoff run signoff/ccp.toml``
-at commit b25eaf3 on an 8-core machine, with the corners of the table in
-section 3.
+Unless a row says otherwise, the run is the sign-off run of commit e095a36
+(``signoff run signoff/ccp.toml`` on an 8-core machine), with the corners
+of the table in section 3.
 
 1. Block diagram
 ================
@@ -54,7 +64,8 @@ Pin          Direction  Description
 VDD          supply     1.62 to 1.98 V
 VSS          supply     ground and substrate
 CLK          input      10 MHz clock, 50 % duty
-EN           input      enable, high is on, asynchronous
+EN           input      enable, high is on, synchronised: a rise takes effect at the
+                        second rising CLK edge, a fall at the next one
 TRIM0..2     input      output code, 3'b011 gives 4.0 V, taken at the next rising
                         CLK edge
 VREF         input      1.2 V reference, gate load only
@@ -104,94 +115,129 @@ corners, with the limit of the specification.
      - Source
    * - Regulated output (V)
      - 20 uA, 50 pF, code 3
-     - 3.988
-     - 4.002
-     - 4.024
+     - 3.995
+     - 4.001
+     - 4.029
      - 3.88 to 4.12
      - extracted
    * - Regulated output, mismatch (V)
      - 10 samples a corner
-     - 3.976
+     - 3.982
      -
-     - 4.048
+     - 4.043
      - 3.88 to 4.12
      - extracted
    * - Output ripple, peak to peak (V)
      - 20 uA, 50 pF
-     - 0.083
-     - 0.095
+     - 0.084
+     - 0.097
      - 0.143
      - 0.200 max
      - extracted
    * - Start-up time to 90 % (us)
      - 20 uA, from EN
-     - 2.50
-     - 4.41
-     - 10.44
+     - 1.50
+     - 1.87
+     - 2.72
      - 10 max
      - extracted
    * - EN to READY (us)
      - 20 uA
-     - 2.95
-     - 5.15
-     - not reached
+     - 1.95
+     - 2.45
+     - 3.65
      -
+     - extracted
+   * - VMID below VDD (us)
+     - from EN
+     - 0.62
+     - 0.74
+     - 0.91
+     - 1 max
      - extracted
    * - Open-loop output (V)
      - 20 uA, no divider
-     - 4.583
-     - 5.143
-     - 5.698
+     - 4.588
+     - 5.156
+     - 5.703
      -
      - extracted
    * - Efficiency (%)
      - 20 uA
-     - 39.3
-     - 46.6
-     - 51.7
+     - 39.4
+     - 46.8
+     - 52.1
      - 45 min at tt (goal)
      - extracted
    * - Supply current in regulation (uA)
      - 20 uA
-     - 94.4
-     - 94.4
-     - 101.8
+     - 92.2
+     - 92.2
+     - 99.0
      -
      - extracted
    * - Peak supply current (mA)
      - 20 uA
-     - 4.66
-     - 7.91
-     - 9.59
+     - 4.69
+     - 8.02
+     - 9.61
      -
      - extracted
    * - No-load supply current (uA)
      - no load
-     - 28.5
-     - 32.3
-     - 39.5
+     - 27.1
+     - 30.9
+     - 46.4
      - 80 max
      - extracted
    * - Reverse over forward charge (%)
      - open loop, 20 uA
-     - 5.84
-     - 6.27
-     - 8.29
-     - 10 max
+     - 3.42
+     - 3.52
+     - 4.48
+     - 10 max (5 goal)
      - extracted
    * - Junction forward bias (V)
      - regulation, start-up, open loop
-     -
-     - 0.197
+     - 0.213
      - 0.221
+     - 0.246
      - 0.4 max
      - extracted
-   * - Largest MOS terminal voltage (V)
+   * - Gate-oxide voltage (V)
      - open loop, 20 uA
-     - 1.690
-     - 1.894
-     - 2.083
+     - 3.125
+     - 3.510
+     - 3.884
      - 5.5 max
+     - extracted
+   * - Gate-oxide voltage (V)
+     - from EN to regulation
+     - 3.693
+     - 4.212
+     - 4.487
+     - 5.5 max
+     - extracted
+   * - Junction voltage (V)
+     - open loop, 20 uA
+     - 4.591
+     - 5.159
+     - 5.708
+     - 10.5 max
+     - extracted
+   * - Gate-drive pair swing (% of plate swing)
+     - from the first plate edge
+     - 94.30
+     - 94.57
+     - 94.78
+     - 90 min
+     - extracted
+   * - Gate drive of the main switches (% of VDD)
+     - open loop, 20 uA
+     - 94.23
+     - 94.67
+     - 94.96
+     - 90 min
      - extracted
    * - Re-enable to first pumped cycle (ns)
      - after 3 us with EN low
@@ -216,10 +262,21 @@ corners, with the limit of the specification.
      - schematic
 
 The open-loop output is the pump bench's, with the divider left off and
-ammeters at every switch. The junction row is the largest forward bias of
-any drain, source or well junction of both stages; its worst case is in
-the open-loop bench at ff_hot. The start-up time and READY at ss_cold are
-open rows of section 10.
+ammeters at every switch. The junction forward bias row is the largest
+forward bias of any drain, source or well junction of both stages, over
+the regulate, startup and pump benches. Its worst case is in the
+open-loop bench at ff_hot.
+
+The gate-oxide rows give the largest voltage from the gate of any 5 V MOS
+of a stage to its drain, source or body. The junction voltage row gives the
+largest voltage from drain or source to body, from drain to source or from
+the deep n-well to the substrate. The swing of the gate-drive pairs is read
+at every plate edge of the startup bench, from the first, over the plate's
+own swing. The gate drive is the high node of GA and GB over IN for the
+NMOS switches, and OUT over the low node of HA and HB for the PMOS
+switches, in the settled part of each half period of the pump bench. VMID
+dips after enable while stage 2 draws on it, to 0.47 V at ss_cold and
+0.92 V at tt, and is back above VDD within 0.91 us at every corner.
 
 5. Trim
 =======
@@ -227,29 +284,35 @@ open rows of section 10.
 The table gives the mean output at each code with 20 uA. The transistor
 column is the trim bench at tt (extracted). The model columns are the
 model closed around the controller RTL with the parameters fitted at each
-corner, at the corner's own supply (model bench of the run above).
+corner, at the corner's own supply (model bench of the same run).
 
 ====  ===========  ==========  ===============  ==============
 Code  tt (transi-  tt (model)  ss_cold (model)  ff_hot (model)
       stors)
 ====  ===========  ==========  ===============  ==============
-0     3.6924       3.7103      3.6827           3.7393
-1     3.7872       3.8182      3.7898           3.8523
-2     3.8869       3.9138      3.8928           3.9464
-3     3.9960       4.0166      3.9927           4.0412
-4     4.0972       4.1131      4.0977           4.1417
-5     4.2031       4.2094      4.1952           4.2365
-6     4.3080       4.3183      4.3013           4.3485
-7     4.4045       4.4218      4.4021           4.4417
+0     3.6901       3.7061      3.6825           3.7301
+1     3.8030       3.8131      3.7885           3.8383
+2     3.8960       3.9149      3.8920           3.9381
+3     3.9984       4.0141      4.0022           4.0396
+4     4.1024       4.1108      4.0978           4.1340
+5     4.2081       4.2118      4.1968           4.2352
+6     4.3129       4.3188      4.3034           4.3417
+7     4.4114       4.4141      4.4011           4.4391
 ====  ===========  ==========  ===============  ==============
 
-Steps between adjacent codes lie between 94.8 and 109.2 mV on the
-transistors at tt (limits 70 and 130 mV), and between 93.2 and 113.0 mV in
-the model at every corner. ``make model-trim`` runs every code at 1.62,
-1.8 and 1.98 V at each corner, with each corner's parameters scaled to the
-other supplies (``doc/model.rst``). Every code regulates at every corner
-and supply. The least headroom is code 7 at ss_cold and 1.62 V, which pumps
-67 % of its cycles (a pump that cannot hold the load pumps every cycle).
+The trim bench starts just above code 7 and steps the codes downwards,
+code 7 for 2.6 us and every later code for 2.2 us, so the output decays
+onto each new threshold and no code is read from the overshoot of a
+climb. Each code is averaged from its first burst start to its last, over
+whole skip periods. Steps between adjacent codes lie between 93.0 and
+112.9 mV on the transistors at tt (limits 70 and 130 mV), and between
+94.4 and 110.2 mV in the model at every corner.
+
+``make model-trim`` runs every code at 1.62, 1.8 and 1.98 V at each
+corner, with each corner's parameters scaled to the other supplies ("ccp
+pump model", section 5.2). Every code regulates at every corner and
+supply. The least headroom is code 7 at ss_cold and 1.62 V, which pumps
+65 % of its cycles (a pump that cannot hold the load pumps every cycle).
 
 6. Timing
 =========
@@ -275,24 +338,26 @@ VOUT first reaches regulation       READY rises at the edge that ends the first
 ==================================  ==============================================
 
 The tap stays selected while EN is low, so a re-enable after the output
-has decayed pumps on the first synchronised cycle: 110.8 ns from EN to the
-first PUMP_EN at tt (extracted). The curve of figure 1 shows READY rising
-at 5.15 us at tt, after the output has first crossed its threshold.
+has decayed pumps on the first synchronised cycle, 110.8 ns from EN to the
+first PUMP_EN at tt (extracted). In the startup bench READY rises 2.45 us
+after EN at tt, after the output has first crossed its threshold, and
+1.95 to 3.65 us over the corners.
 
 7. Supply current
 =================
 
 The table gives the supply current of the whole IP by corner (extracted).
-The no-load figure is averaged over whole skip periods, about 5 us each;
-the controller alone draws under 0.04 uA static and 0.9 to 2.0 uA clocked
-with EN low (schematic).
+The no-load figure is averaged from the start of one burst to the start
+of a later one, over whole skip periods (4.0 us at tt, 7.1 us at ss_cold
+and 6.6 us at ff_hot). The controller alone draws under 0.04 uA static
+and 0.9 to 2.0 uA clocked with EN low (schematic).
 
 ==========  ============  ===========================  ==========
 Corner      No load (uA)  20 uA load, regulating (uA)  Peak (mA)
 ==========  ============  ===========================  ==========
-tt          32.3          94.4                         7.91
-ss_cold     28.5          95.0                         4.66
-ff_hot      39.5          101.8                        9.59
+tt          30.9          92.2                         8.02
+ss_cold     27.1          96.7                         4.69
+ff_hot      46.4          99.0                         9.61
 ==========  ============  ===========================  ==========
 
 8. Layout
@@ -302,18 +367,19 @@ The stage, plate driver and clock generator are drawn by Magic Tcl scripts
 from the kit's device generators (``layout/``), with zero DRC errors in the
 KLayout deck and in Magic's full rules and an LVS match, each from
 ``signoff run`` on its own configuration. The stage is drawn once and
-placed twice. The divider, comparator, output capacitor and top level are
-not drawn yet. The controller is placed and routed by the OpenROAD flow
-(``doc/flow.rst``) on a 50 x 50 um die, 502 um2 of cells, with no routing
-violation and 9.43 ns of setup and 0.149 ns of hold slack over its slow and
-fast corners.
+placed twice, with its gate-drive pairs beside the switches. The divider,
+comparator, output capacitor and top level are not drawn yet. The
+controller is placed and routed by the OpenROAD flow ("ccp_ctrl logic
+flow") on a 50 x 50 um die, 543 um2 of cells, with no routing violation
+and 9.43 ns of setup and 0.149 ns of hold slack over its slow and fast
+corners (flow of the sign-off run of commit e095a36).
 
 ===========  ==================  ==============
 Cell         Size (um)           Area (um2)
 ===========  ==================  ==============
 ccp_clkgen   9.00 x 28.25        254
 ccp_clkbuf   9.00 x 16.30        147
-ccp_stage    137.5 x 196.0       26,950
+ccp_stage    149.5 x 215.4       32,201
 ===========  ==================  ==============
 
 .. image:: layout_ccp_stage.png
@@ -328,7 +394,7 @@ ccp_stage    137.5 x 196.0       26,950
 9. Curves
 =========
 
-The curves come from ``make datasheet`` at commit b25eaf3, which runs the
+The curves come from ``make datasheet`` at commit e095a36, which runs the
 startup, regulate and trim benches at tt (extracted), the regulate bench at
 10 and 40 uA, and the model's load record, and draws them with
 ``scripts/datasheet_plots.tcl``.
@@ -341,30 +407,32 @@ Figure 2 shows VOUT in regulation at tt with 20 uA.
 
 .. image:: datasheet_ripple.png
 
-Figure 3 shows VOUT as TRIM steps from code 0 to code 7 at tt, 1.6 us a
-code.
+Figure 3 shows VOUT as TRIM steps down from code 7 to code 0 at tt with
+20 uA, code 7 for 2.6 us and every later code for 2.2 us.
 
 .. image:: datasheet_trim.png
 
 Figure 4 shows VOUT and efficiency against load at tt, from the model
-(lines) with the transistor points (extracted) at 10, 20 and 40 uA.
+(lines) with the transistor points (extracted) at 10, 20 and 40 uA. At
+10 uA the regulate bench sees a single burst in its run, so it falls back
+to a fixed 1.79 us window that cuts the skip period, and its efficiency
+point (24.2 %) reads low against the model's 35.3 %.
 
 .. image:: datasheet_load.png
 
 10. Known limits
 ================
 
-These rows of the specification are not met. They stand in
-``signoff/pending`` with their figures.
+The fastest plate edge is the one row of the specification that is not
+met. It stands in ``signoff/pending`` with its figures. The edges on the
+stage's own plates run from 0.155 ns at ff_hot to 0.233 ns at ss_cold
+against a 0.5 ns minimum, which is out of reach. The worst switch for
+reverse charge is the stage-2 output PMOS. Its own plate falls while its
+gate, riding the rising plate of the other branch, still holds it on, so it
+drains VOUT into the flying capacitor for as long as the plates are
+mid-swing, and slower edges cost reverse charge. On the earlier stage,
+whose switches took their gates from the flying nodes, a 9 um output PMOS
+in the plate driver gave 0.38 to 0.48 ns edges and 7.7 % reverse charge at
+tt. The half-width switches now hold 4.48 % at ff_hot against the 5 % goal.
 
-- Start-up at ss_cold: 10.44 us, the whole run (limit 10 us), and the
-  output has not reached regulation by the end of the run (pumped share
-  99.999 % against 90 %), so READY does not rise. While a stage's output
-  is low, its p-well rail at OUT - VDD gives the NMOS switches up to 2.7 V
-  of source-body bias. Three attempts are recorded in the design failures.
-- Fastest plate edge: 0.147 to 0.223 ns against a 0.5 ns minimum, out of
-  reach. Slower plate edges let the cross-coupled pair conduct back from
-  the output while both plates are mid-swing, and reverse charge rose to
-  7.7 % at tt with 0.38 to 0.48 ns edges, against 10 % at ff_hot.
-- Reverse charge stretch goal (5 %): 5.84 to 8.29 %.
-- Efficiency at ff_hot is 39.3 %; the goal of 45 % is set at tt only.
+Efficiency at ff_hot is 39.4 %. The goal of 45 % is set at tt only.

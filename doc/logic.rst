@@ -113,16 +113,17 @@ catch it.
 4. Results
 ==========
 
-The table gives the logic bench of ``signoff run signoff/ccp.toml`` at
-commit 688caa5, with the model's typical parameters. The command takes
-about 1.2 s of wall time.
+The table gives the logic bench of ``make logic-bench`` with the model's
+defaults set to the tt fit of the sign-off run of commit e095a36 (the
+gate-drive pairs and half-width switches). The command takes about 1.2 s
+of wall time.
 
 ==============  ============  ============
 Group           Passed        Failed
 ==============  ============  ============
 power-up        7             0
 regulation      24            0
-skipping        5035          0
+skipping        5069          0
 ready           2160          0
 trim            2174          0
 re-enable       65            0
@@ -135,18 +136,18 @@ each code is given in the table below.
 ====  ========  ==============
 Code  Mean V    Cycles pumped
 ====  ========  ==============
-0     3.7167    14 %
-1     3.8201    14 %
-2     3.9175    16 %
-3     4.0214    17 %
-4     4.1174    18 %
-5     4.2150    20 %
-6     4.3244    22 %
-7     4.4316    25 %
+0     3.7116    14 %
+1     3.8167    15 %
+2     3.9194    17 %
+3     4.0195    18 %
+4     4.1161    20 %
+5     4.2165    21 %
+6     4.3242    24 %
+7     4.4233    26 %
 ====  ========  ==============
 
-After 3 us with EN low the output had decayed from regulation to 3.45 V, the
+After 3 us with EN low the output had decayed from regulation to 3.46 V, the
 first pumped cycle came on the second edge after EN, and the mean output
-was back at 4.0201 V. With the fault planted (a separate run on the tree of
+was back at 4.0202 V. With the fault planted (a separate run on the tree of
 commit b5ffe11) the bench counted 78 failures; the sign-off at 688caa5
 caught the same fault through this bench.

@@ -61,27 +61,29 @@ idd           output     supply current over the last clock period (A, real)
 3. Parameters
 =============
 
-Each parameter has a default equal to its tt fit and is replaced at run
-time by the plusarg of its name in lower case (``+c1=10.3e-12``). The model
-bench writes the plusargs of each corner into ``build/model/CORNER.args``.
-The table gives the fits of the model bench in ``signoff run
-signoff/ccp.toml`` at commit 68ab3c4.
+Each parameter has a default and is replaced at run time by the plusarg
+of its name in lower case (``+c1=9.51e-12``). The model bench writes the
+plusargs of each corner into ``build/model/CORNER.args``. The defaults
+are the tt fit of the run below, so the logic bench, which passes no
+plusargs, models the present stage. The table gives the fits of the model bench in the sign-off run of
+commit e095a36 (``signoff run signoff/ccp.toml``), on the extracted stage,
+plate driver and clock generator.
 
 =======  ========================================  ======  =======  =======  =======
 Name     Meaning                                   Unit    tt       ss_cold  ff_hot
 =======  ========================================  ======  =======  =======  =======
-A1       open-circuit gain, stage 1                        0.9869   0.9881   0.9881
-C1       effective capacitance, stage 1            pF      10.345   8.732    11.530
-QREV1    reverse charge a packet, stage 1          fC      68.1     55.1     104.5
-QIN1     input charge over output, stage 1         fC      -3.7     -3.0     -2.7
-QBP1     driver charge over output, stage 1        fC      773      656      903
-A2       open-circuit gain, stage 2                        0.9884   1.0021   0.9888
-C2       effective capacitance, stage 2            pF      10.141   7.510    11.398
-QREV2    reverse charge a packet, stage 2          fC      57.4     45.4     89.5
-QIN2     input charge over output, stage 2         fC      -3.2     -2.4     -2.4
-QBP2     driver charge over output, stage 2        fC      746      608      873
-QCLK     clock generator charge a packet           fC      157      135      194
-IIDLE    supply current while skipping             uA      17.60    15.36    25.33
+A1       open-circuit gain, stage 1                        0.9941   0.9942   0.9949
+C1       effective capacitance, stage 1            pF      9.507    8.263    10.289
+QREV1    reverse charge a packet, stage 1          fC      34.9     29.3     53.4
+QIN1     input charge over output, stage 1         fC      -3.1     -2.5     -2.1
+QBP1     driver charge over output, stage 1        fC      796      681      916
+A2       open-circuit gain, stage 2                        0.9949   0.9957   0.9955
+C2       effective capacitance, stage 2            pF      9.435    8.159    10.214
+QREV2    reverse charge a packet, stage 2          fC      33.0     28.2     50.7
+QIN2     input charge over output, stage 2         fC      -2.8     -2.5     -1.9
+QBP2     driver charge over output, stage 2        fC      780      666      900
+QCLK     clock generator charge a packet           fC      157      134      192
+IIDLE    supply current while skipping             uA      17.58    14.80    25.33
 CTOTAL   C_OUT, load and wire capacitance          pF      112.65   105.50   120.18
 RDIV     divider string                            Mohm    1.1183   1.2243   1.0215
 RATIO0   TAP over VOUT, code 0                             0.32787  0.32787  0.32825
@@ -90,8 +92,8 @@ RATIO7   TAP over VOUT, code 7                             0.27298  0.27294  0.2
 VOFFSET  trip point of TAP above VREF              mV      1.215    1.220    1.214
 =======  ========================================  ======  =======  =======  =======
 
-VREF is 1.2 V. The output resistance of a stage is T / (2 C), 4.83 and
-4.93 kohm at tt. The bench prints all eight ratios, and the others lie
+VREF is 1.2 V. The output resistance of a stage is T / (2 C), 5.26 and
+5.30 kohm at tt. The bench prints all eight ratios, and the others lie
 between those given.
 
 4. Model bench
@@ -118,26 +120,26 @@ code 3 and without the ammeters. It starts near the open-loop levels and
 averages VOUT over the last 1 us of 5 us. The model runs the same open loop
 (``model/pump_open_tb.sv``) for 30 us from zero and averages its last 2 us.
 
-The table gives the match of the same runs. Every corner meets the 3 %
-of model_match. The wall times are those of each whole command on the
-8-core machine, shared with other work.
+The table gives the match of the same runs in the sign-off run of commit
+e095a36. Every corner meets the 3 % of model_match.
 
-=========  ==========  ===============  =========  ===========  ==========
-Corner     VOUT model  VOUT transistor  Error %    Line dev. %  Wall time
-=========  ==========  ===============  =========  ===========  ==========
-tt         5.1091 V    5.1049 V         0.082      0.27, 0.43   78 s
-ss_cold    4.5441 V    4.5485 V         0.096      1.38, 3.19   74 s
-ff_hot     5.6601 V    5.6547 V         0.096      0.20, 0.25   70 s
-=========  ==========  ===============  =========  ===========  ==========
+=========  ==========  ===============  =========  ===========
+Corner     VOUT model  VOUT transistor  Error %    Line dev. %
+=========  ==========  ===============  =========  ===========
+tt         5.1194 V    5.1144 V         0.098      0.22, 0.20
+ss_cold    4.5537 V    4.5519 V         0.039      0.35, 0.33
+ff_hot     5.6673 V    5.6567 V         0.188      0.21, 0.19
+=========  ==========  ===============  =========  ===========
 
 The line deviation is the largest departure of a stage's packets from its
-fitted line, against its largest packet (stage 1, stage 2). The slope
-falls as the packet grows, most at ss_cold.
+fitted line, against its largest packet (stage 1, stage 2). It is largest
+at ss_cold.
 
-Both decks step at most 0.2 ns, which the plate edges (0.15 to 0.25 ns)
-allow. At tt the open-loop deck gave 5.104901 V at 0.2 ns and 5.104920 V
-at 0.05 ns, and the model with the stage deck's fit at 0.05 ns gave
-5.10897 V against 5.10911 V.
+Both decks step at most 0.2 ns, which the plate edges of the run (0.16 to
+0.25 ns) allow. When the model was added (commit 778f70c, tt, on the
+stage of that commit), the open-loop deck gave 5.104901 V at 0.2 ns and
+5.104920 V at 0.05 ns, and the model with the stage deck's fit at 0.05 ns
+gave 5.10897 V against 5.10911 V.
 
 5. Recorded runs
 ================
@@ -147,7 +149,8 @@ at 0.05 ns, and the model with the stage deck's fit at 0.05 ns gave
 ``build/model``, and writes ``load.txt``, ``trim.txt`` and ``step.txt``
 there. Each run starts from zero, settles for 40 us, and measures the
 second half of a 20 us segment (100 cycles). The tables below are from
-that command with the fits of section 3.
+that command with the fits of section 3, which are those of the sign-off
+run of commit e095a36.
 
 5.1 Load
 --------
@@ -160,23 +163,24 @@ supply.
 Load    tt                      ss_cold                 ff_hot
 uA      V / % / uA              V / % / uA              V / % / uA
 ======  ======================  ======================  ======================
-0       4.0360 / 0 / 30.9       4.0087 / 0 / 26.9       4.0677 / 0 / 38.9
-5       4.0301 / 25.2 / 44.4    4.0028 / 28.6 / 43.3    4.0621 / 19.5 / 52.5
-10      4.0289 / 35.9 / 62.3    3.9982 / 41.3 / 59.7    4.0558 / 28.1 / 73.0
-15      4.0216 / 44.1 / 75.9    3.9966 / 47.5 / 78.0    4.0507 / 37.6 / 81.6
-20      4.0166 / 47.4 / 94.2    3.9927 / 51.7 / 95.3    4.0412 / 40.5 / 101
-25      4.0115 / 49.5 / 113     3.9927 / 55.2 / 112     4.0414 / 42.7 / 120
-30      4.0080 / 52.9 / 126     3.9925 / 57.7 / 128     4.0372 / 45.2 / 135
-35      4.0095 / 54.0 / 144     3.9867 / 59.2 / 145     4.0318 / 47.7 / 149
-40      4.0115 / 56.5 / 158     3.9777 / 61.0 / 161     4.0193 / 49.5 / 164
+0       4.0332 / 0 / 30.3       4.0099 / 0 / 26.7       4.0564 / 0 / 37.8
+5       4.0311 / 25.4 / 44.1    4.0037 / 28.8 / 42.8    4.0493 / 18.6 / 55.0
+10      4.0228 / 35.3 / 63.4    3.9995 / 40.9 / 60.4    4.0447 / 27.7 / 73.9
+15      4.0264 / 43.5 / 77.1    3.9942 / 49.3 / 75.0    4.0436 / 34.8 / 88.0
+20      4.0141 / 47.1 / 94.8    4.0021 / 53.8 / 91.8    4.0396 / 38.7 / 105
+25      4.0083 / 50.1 / 111     3.9926 / 55.3 / 111     4.0312 / 44.2 / 115
+30      3.9997 / 52.5 / 127     3.9927 / 56.8 / 130     4.0282 / 46.0 / 133
+35      4.0118 / 53.7 / 145     3.9863 / 59.7 / 144     4.0288 / 47.0 / 152
+40      4.0207 / 56.0 / 159     3.9756 / 60.5 / 162     4.0236 / 48.0 / 169
 ======  ======================  ======================  ======================
 
-At 20 uA the model pumps 17 % of cycles at tt, 33 % at ss_cold and 11 %
-at ff_hot, and at 40 uA 31, 62 and 20 %. Against the whole-circuit transistor runs of
-the sign-off at commit 68ab3c4, the model's output at 20 uA is 20 mV high
-at tt (4.0166 against 3.9971 V), its efficiency there 0.5 points high and
-its no-load supply current 1.4 uA low (30.9 against 32.3 uA). Its ripple
-(105 to 169 mV at 20 uA) exceeds the transistors' (83 to 143 mV), because
+At 20 uA the model pumps 18 % of cycles at tt, 33 % at ss_cold and 13 %
+at ff_hot (the transistors 17, 29 and 11 %), and at 40 uA 32, 60 and 22 %.
+Against the whole-circuit transistor runs of the sign-off of commit
+e095a36, the model's output at 20 uA is 13 mV high at tt (4.0141 against
+4.0007 V), its efficiency there 0.3 points high (47.1 against 46.8 %) and
+its no-load supply current 0.6 uA low (30.3 against 30.9 uA). Its ripple
+(99 to 171 mV at 20 uA) exceeds the transistors' (84 to 143 mV), because
 the packets of a regulating loop are larger than those of the fit.
 
 5.2 Trim over supply
@@ -192,15 +196,15 @@ demand.
 =========  =======  ========  ========  ========  ============
 Corner     VDD (V)  Code 0 V  Code 3 V  Code 7 V  Code 7 duty
 =========  =======  ========  ========  ========  ============
-tt         1.62     3.6958    4.0024    4.4026    56 %
-tt         1.80     3.7103    4.0166    4.4217    24 %
-tt         1.98     3.7363    4.0412    4.4413    16 %
-ss_cold    1.62     3.6827    3.9927    4.4021    67 %
-ss_cold    1.80     3.6916    4.0059    4.4229    30 %
-ss_cold    1.98     3.7199    4.0248    4.4326    19 %
-ff_hot     1.62     3.6905    3.9913    4.4003    50 %
-ff_hot     1.80     3.7159    4.0174    4.4191    22 %
-ff_hot     1.98     3.7393    4.0412    4.4417    15 %
+tt         1.62     3.6878    3.9993    4.4018    57 %
+tt         1.80     3.7061    4.0141    4.4141    26 %
+tt         1.98     3.7394    4.0377    4.4306    17 %
+ss_cold    1.62     3.6825    4.0021    4.4011    65 %
+ss_cold    1.80     3.7052    4.0054    4.4236    29 %
+ss_cold    1.98     3.7192    4.0266    4.4319    19 %
+ff_hot     1.62     3.6867    3.9970    4.4022    53 %
+ff_hot     1.80     3.7080    4.0143    4.4166    24 %
+ff_hot     1.98     3.7301    4.0396    4.4391    16 %
 =========  =======  ========  ========  ========  ============
 
 Each fit was made at its corner's supply. Away from it, only A x VDD
@@ -216,18 +220,18 @@ and the extremes over the whole step, including its transient.
 =========  =======  ========  ========  ========  ======
 Corner     Load uA  Mean V    Min V     Max V     Duty %
 =========  =======  ========  ========  ========  ======
-tt         0        4.0360    3.9769    4.0994    3
-tt         20       4.0164    3.9507    4.0830    17
-tt         40       4.0113    3.9244    4.1195    31
-tt         20       4.0161    3.9507    4.0830    17
-ss_cold    0        4.0087    3.9762    4.0418    5
-ss_cold    20       3.9925    3.9491    4.0540    35
-ss_cold    40       3.9778    3.9208    4.0437    61
-ss_cold    20       3.9925    3.9397    4.0540    34
-ff_hot     0        4.0677    3.9773    4.1544    2
-ff_hot     20       4.0417    3.9569    4.1321    11
-ff_hot     40       4.0202    3.9272    4.1240    21
-ff_hot     20       4.0414    3.9563    4.1267    11
+tt         0        4.0332    3.9769    4.0929    3
+tt         20       4.0147    3.9508    4.0798    18
+tt         40       4.0202    3.9247    4.1063    34
+tt         20       4.0149    3.9514    4.0757    18
+ss_cold    0        4.0099    3.9763    4.0432    5
+ss_cold    20       4.0030    3.9527    4.0549    32
+ss_cold    40       3.9756    3.9236    4.0375    60
+ss_cold    20       4.0017    3.9376    4.0516    34
+ff_hot     0        4.0564    3.9770    4.1395    2
+ff_hot     20       4.0404    3.9528    4.1239    12
+ff_hot     40       4.0225    3.9284    4.1044    22
+ff_hot     20       4.0374    3.9520    4.1239    13
 =========  =======  ========  ========  ========  ======
 
 6. Limits of the model

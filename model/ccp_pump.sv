@@ -5,34 +5,34 @@
 `timescale 1ns / 1ps
 
 module ccp_pump #(
-  // Defaults from the model bench at tt
+  // Defaults from the model bench at tt, sign-off run of e095a36
   // Stage 1, VDD to VMID
-  parameter real A1      = 0.98685,
-  parameter real C1      = 10.345e-12,
-  parameter real QREV1   = 68.12e-15,
-  parameter real QIN1    = -3.74e-15,
-  parameter real QBP1    = 773.0e-15,
+  parameter real A1      = 0.99414,
+  parameter real C1      = 9.507e-12,
+  parameter real QREV1   = 34.92e-15,
+  parameter real QIN1    = -3.14e-15,
+  parameter real QBP1    = 795.61e-15,
   // Stage 2, VMID to VOUT
-  parameter real A2      = 0.98835,
-  parameter real C2      = 10.141e-12,
-  parameter real QREV2   = 57.37e-15,
-  parameter real QIN2    = -3.22e-15,
-  parameter real QBP2    = 745.7e-15,
+  parameter real A2      = 0.99486,
+  parameter real C2      = 9.435e-12,
+  parameter real QREV2   = 32.95e-15,
+  parameter real QIN2    = -2.83e-15,
+  parameter real QBP2    = 780.36e-15,
   // Clock path, replicas and comparator
-  parameter real QCLK    = 156.9e-15,
-  parameter real IIDLE   = 17.60e-6,
+  parameter real QCLK    = 156.98e-15,
+  parameter real IIDLE   = 17.58e-6,
   // Output
   parameter real CTOTAL  = 112.65e-12,
-  parameter real RDIV    = 1.1179e6,
+  parameter real RDIV    = 1.1183e6,
   // Divider and comparator
-  parameter real RATIO0  = 0.32836,
-  parameter real RATIO1  = 0.31876,
-  parameter real RATIO2  = 0.31023,
-  parameter real RATIO3  = 0.30171,
-  parameter real RATIO4  = 0.29424,
-  parameter real RATIO5  = 0.28678,
-  parameter real RATIO6  = 0.27932,
-  parameter real RATIO7  = 0.27292,
+  parameter real RATIO0  = 0.32787,
+  parameter real RATIO1  = 0.31853,
+  parameter real RATIO2  = 0.31014,
+  parameter real RATIO3  = 0.30169,
+  parameter real RATIO4  = 0.29427,
+  parameter real RATIO5  = 0.28683,
+  parameter real RATIO6  = 0.27938,
+  parameter real RATIO7  = 0.27298,
   parameter real VREF    = 1.2,
   parameter real VOFFSET = 1.215e-3
 ) (

@@ -82,8 +82,8 @@ set xlabel 'Time (us)'
 set ylabel 'VOUT (V)'
 set yrange \[3.5:4.6\]
 set key off
-set label 'code 0' at 1.0,3.60
-set label 'code 7' at 11.8,4.52
+set label 'code 7' at 0.3,4.54
+set label 'code 0' at 15.8,3.55
 plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1
 "
 
