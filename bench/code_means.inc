@@ -21,11 +21,14 @@ foreach code 0 1 2 3 4 5 6 7
   else
     let vcode = -1
     meas tran vcode avg vo from=$&first to=$&last
+    if vcode < 0
+      let short = short + 1
+    end
     let codes[$code] = vcode
   end
 end
 if short > 0
-  echo "ERROR: $&short codes without a whole skip period, figures withheld"
+  echo "ERROR: $&short codes without a whole skip period or a mean, figures withheld"
   quit 1
 end
 let steps = codes[1,7] - codes[0,6]

@@ -92,7 +92,7 @@ repeat $#stages
 +                 {$st}.qa {$st}.qb {$st}.pw {$st}.pw  {$st}.qb {$st}.qa {$st}.pw {$st}.pw
 +                 {$st}.qa {$st}.qb $out {$st}.nw  {$st}.qb {$st}.qa $out {$st}.nw )
 
-  * deep n-well against the substrate
+  * reverse voltage of the deep n-well over the substrate
   unlet dv
   let dv = v({$st}.nw) - v($gnd)
   let peak = -100
