@@ -1,8 +1,8 @@
 * ==============================================================================
-* drive.inc  Supplies, clock, reference and the whole circuit
+* drive.inc  Supplies, clock, reference and the controller
 * ==============================================================================
-* The including deck sets the enable (ENS) and trim (T0S to T2S) sources. The
-* IP draws from VDD and returns into VSSI, the bench buffers use VDRV.
+* The including deck sets the enable (ENS) and trim (T0S to T2S) sources and
+* places the top cell as XTOP between VDD and VSSI. The bench buffers use VDRV.
 
 * ------------------------------------------------------------------------------
 * Supplies and drivers
@@ -19,9 +19,7 @@ VREFS REFS 0 1.2
 RREF  REFS VREF 10k
 
 * ------------------------------------------------------------------------------
-* Device
+* Controller netlist and READY load
 * ------------------------------------------------------------------------------
 .include build/ccp_ctrl.spice
-.include netlist/ccp_top.spice
-XTOP VDD VSSI CLK EN TR0 TR1 TR2 VREF VOUT READY ccp_top
 CRDY READY VSSI 20f

@@ -32,10 +32,10 @@ repeat $#stages
   let gdrive = (ghigh - v($in))/rail
   let hdrive = (v($out) - hlow)/rail
   let drive = (gdrive + hdrive - abs(gdrive - hdrive))/2
-  let half = ceil((drive_start - 10e-9)/50e-9)
+  let half_cycle = ceil((drive_start - 10e-9)/50e-9)
   let half_last = floor((drive_stop - 55e-9)/50e-9)
-  while half <= half_last
-    let from = 10e-9 + 50e-9*half + 25e-9
+  while half_cycle <= half_last
+    let from = 10e-9 + 50e-9*half_cycle + 25e-9
     let to = from + 20e-9
     let low = 100
     meas tran low min drive from=$&from to=$&to
@@ -45,7 +45,7 @@ repeat $#stages
     if low < drive_min
       let drive_min = low
     end
-    let half = half + 1
+    let half_cycle = half_cycle + 1
   end
 end
 if (drive_failures > 0) | (drive_min > 9)

@@ -12,6 +12,8 @@ VT0  T0S  0 {vdd}
 VT1  T1S  0 {vdd}
 VT2  T2S  0 0
 .include bench/drive.inc
+.include netlist/ccp_top.spice
+XTOP VDD VSSI CLK EN TR0 TR1 TR2 VREF VOUT READY ccp_top
 IL VOUT VSSI 20u
 CL VOUT VSSI 50p
 

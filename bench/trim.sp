@@ -6,15 +6,10 @@
 * ------------------------------------------------------------------------------
 * Enable, trim and load
 * ------------------------------------------------------------------------------
-* Codes 7 down to 0: code 7 for 2.6 us, each later one for 2.2 us. Stepped
-* down, the output decays onto each new threshold, so the first burst of a
-* code starts where every later one does, with no overshoot from a climb.
-* The bits change while CLK is low.
-VEN  ENS  0 pulse(0 {vdd} 260n 1n 1n 1 2)
-VT0  T0S  0 pwl(0 {vdd} 2.6u {vdd} 2.601u 0 4.8u 0 4.801u {vdd} 7.0u {vdd} 7.001u 0 9.2u 0 9.201u {vdd} 11.4u {vdd} 11.401u 0 13.6u 0 13.601u {vdd} 15.8u {vdd} 15.801u 0)
-VT1  T1S  0 pwl(0 {vdd} 4.8u {vdd} 4.801u 0 9.2u 0 9.201u {vdd} 13.6u {vdd} 13.601u 0)
-VT2  T2S  0 pwl(0 {vdd} 9.2u {vdd} 9.201u 0)
+.include bench/trim_codes.inc
 .include bench/drive.inc
+.include netlist/ccp_top.spice
+XTOP VDD VSSI CLK EN TR0 TR1 TR2 VREF VOUT READY ccp_top
 IL VOUT VSSI 20u
 CL VOUT VSSI 50p
 .csparam half_rail={vdd/2}
@@ -24,7 +19,9 @@ CL VOUT VSSI 50p
 +   v(xtop.xs1.pw)=1.2 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={4.45-vdd} v(xtop.xs2.nw)={2*vdd+1.2}
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
-.tran 0.5n 18u
+* Maximum step from a convergence run at tt: 1 ns moved every code's mean by
+* 0.2 mV or less against 0.5 ns
+.tran 1n 18u
 
 .control
 run

@@ -152,4 +152,24 @@ check "trim, largest step at code 5"        {[near [figure $log step_max] 0.12 0
 check "trim, code without a skip period, refused" {[refused measures_trim_short $trim_figures]}
 check "trim, no PUMP_EN, refused"                 {[refused measures_trim_nopump $trim_figures]}
 
+# ------------------------------------------------------------------------------
+# MIM voltage: known worst in either stage or elsewhere, bad inputs refused
+# ------------------------------------------------------------------------------
+
+lassign [simulate measures_mim_known] status log
+check "mim, worst in stage 2, run"          {$status == 0}
+check "mim, 4.7 V below the plate"          {[near [figure $log mim_max_v] 4.7 0.01]}
+
+lassign [simulate measures_mim_first] status log
+check "mim, worst in stage 1, run"          {$status == 0}
+check "mim, 4.7 V in stage 1"               {[near [figure $log mim_max_v] 4.7 0.01]}
+
+lassign [simulate measures_mim_other] status log
+check "mim, worst outside the stages, run"  {$status == 0}
+check "mim, 4.2 V on the listed pair"       {[near [figure $log mim_max_v] 4.2 0.01]}
+
+check "mim, stage without RX, refused"      {[refused measures_mim_norx mim_max_v]}
+check "mim, window after the run, refused"  {[refused measures_mim_late mim_max_v]}
+check "mim, odd node list, refused"         {[refused measures_mim_odd mim_max_v]}
+
 finish $work

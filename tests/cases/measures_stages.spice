@@ -123,3 +123,42 @@ VQB  qb  gnd {base + 0.9}
 VPW  pw  gnd {base - 0.3}
 VNW  nw  gnd {top + 0.3}
 .ends
+
+* ------------------------------------------------------------------------------
+* MIM stage
+* ------------------------------------------------------------------------------
+* Every capacitor node sits at 2.0 V and the plates at 1.0 V, so each MIM sees
+* 1.0 V. FA rises to fa_high at 20 ns and HB falls to hb_low at 40 ns, each
+* for 1 ns. The _norx variant lacks node RX.
+.subckt measures_mim gnd fa_high=2.0 hb_low=2.0
+VFA  fa  gnd PWL(0 2.0 20n 2.0 20.5n {fa_high} 21.5n {fa_high} 22n 2.0)
+VFB  fb  gnd 2.0
+VGA  ga  gnd 2.0
+VGB  gb  gnd 2.0
+VHA  ha  gnd 2.0
+VHB  hb  gnd PWL(0 2.0 40n 2.0 40.5n {hb_low} 41.5n {hb_low} 42n 2.0)
+VRA  ra  gnd 2.0
+VRB  rb  gnd 2.0
+VQA  qa  gnd 2.0
+VQB  qb  gnd 2.0
+VRX  rx  gnd 1.0
+VRY  ry  gnd 1.0
+VRXB rxb gnd 1.0
+VRYB ryb gnd 1.0
+.ends
+
+.subckt measures_mim_norx gnd
+VFA  fa  gnd 2.0
+VFB  fb  gnd 2.0
+VGA  ga  gnd 2.0
+VGB  gb  gnd 2.0
+VHA  ha  gnd 2.0
+VHB  hb  gnd 2.0
+VRA  ra  gnd 2.0
+VRB  rb  gnd 2.0
+VQA  qa  gnd 2.0
+VQB  qb  gnd 2.0
+VRY  ry  gnd 1.0
+VRXB rxb gnd 1.0
+VRYB ryb gnd 1.0
+.ends

@@ -1,0 +1,31 @@
+measures test: Known MIM voltage, worst on another capacitor
+
+* ==============================================================================
+* measures_mim_other.sp  Known MIM voltage, worst on another capacitor
+* ==============================================================================
+* OUT peaks 4.2 V over VSS, the stages stay at 3.0 V: the largest is 4.2 V.
+
+.include tests/cases/measures_stages.spice
+
+VPA  pa  0 1.0
+VPB  pb  0 1.0
+VOUT out 0 PWL(0 3.0 60n 3.0 60.5n 4.2 61.5n 4.2 62n 3.0)
+VMID mid 0 1.5
+VSS  vss 0 0
+XS1  vss measures_mim fa_high=4.0
+XS2  vss measures_mim hb_low=-2.0
+
+.tran 0.1n 100n
+
+.control
+run
+let window_start = 10e-9
+let window_stop = 90e-9
+set stages = ( xs1 xs2 )
+set plates_a = ( pa pa )
+set plates_b = ( pb pb )
+set mims = ( mid out out vss )
+.include bench/mim.inc
+print mim_max_v
+.endc
+.end
