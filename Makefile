@@ -38,22 +38,24 @@ unit: setup ctrl-test ctrl-gate-test flow-test logic build/layout/ccp_clkbuf.gds
 	$(TCLSH) tests/widen_test.tcl
 	$(TCLSH) tests/model_test.tcl
 	$(TCLSH) tests/measures_test.tcl
+	$(TCLSH) tests/ci_times_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/pictures_test.tcl
 
-# The drawn cells' own configurations are small, so they run beside the
-# whole pump and print when it is done.
-CELL_CONFIGS := $(filter-out signoff/ccp.toml,$(CONFIGS))
+# Every configuration but ccp runs beside it and prints when it is done. Each
+# run is timed (wall, user and system seconds) into build/test/NAME.time.
+OTHER_CONFIGS := $(filter-out signoff/ccp.toml,$(CONFIGS))
+TIMED = /usr/bin/time -f "%e %U %S" -o build/test/$$name.time
 
 test: setup ctrl layout unit
 	@mkdir -p build/test
 	@status=0; pids=""; \
-	for config in $(CELL_CONFIGS); do \
+	for config in $(OTHER_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/test/$$name.txt 2>&1 & pids="$$pids $$!"; \
+	  $(TIMED) $(SIGNOFF) run $$config > build/test/$$name.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run signoff/ccp.toml || status=1; \
+	name=ccp; $(TIMED) $(SIGNOFF) run signoff/ccp.toml || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CELL_CONFIGS); do \
+	for config in $(OTHER_CONFIGS); do \
 	  cat build/test/$$(basename $$config .toml).txt; \
 	done; \
 	exit $$status

@@ -50,17 +50,10 @@ run
 * ------------------------------------------------------------------------------
 let vo = v(VOUT) - v(VSSI)
 let vm = v(VMID) - v(VSSI)
-let vout_open = -1
-let vmid_open = -1
-meas tran vout_open avg vo from=4u to=5u
-meas tran vmid_open avg vm from=4u to=5u
-meas tran vh1 avg vo from=4u to=4.5u
-meas tran vh2 avg vo from=4.5u to=5u
-if (vout_open <= 0) | (vmid_open <= 0)
-  echo "ERROR: no output average, figures withheld"
-  quit 1
-end
-let drift_mv = 1000*(vh2 - vh1)
+set open_from = "4u"
+set open_half = "4.5u"
+set open_to = "5u"
+.include bench/model_open.inc
 print vout_open vmid_open drift_mv
 .endc
 .end

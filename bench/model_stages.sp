@@ -111,123 +111,46 @@ run
 * ------------------------------------------------------------------------------
 * Stage currents at each level
 * ------------------------------------------------------------------------------
-* Each window is three cycles, six packets. A measure that fails leaves its
-* -1e30 in place and voids the run.
+* Each window is three cycles, six packets. A measure that fails voids the
+* run.
 let failures = 0
-foreach level 1 2 3
-  let start = 330e-9 + ($level - 1)*500e-9
-  let stop = start + 300e-9
-
-  let m = -1e30
-  meas tran m avg i(VOUT1) from=$&start to=$&stop
-  let iout1_$level = m
-  let m = -1e30
-  meas tran m avg i(VOUT2) from=$&start to=$&stop
-  let iout2_$level = m
-  let m = -1e30
-  let ineg = -i(VIN1)
-  meas tran m avg ineg from=$&start to=$&stop
-  let iin1_$level = m
-  let m = -1e30
-  let ineg = -i(VIN2)
-  meas tran m avg ineg from=$&start to=$&stop
-  let iin2_$level = m
-  let m = -1e30
-  let ineg = -i(VD1)
-  meas tran m avg ineg from=$&start to=$&stop
-  let idrv1_$level = m
-  let m = -1e30
-  let ineg = -i(VD2)
-  meas tran m avg ineg from=$&start to=$&stop
-  let idrv2_$level = m
-  let m = -1e30
-  let ineg = -i(VDG)
-  meas tran m avg ineg from=$&start to=$&stop
-  let iclk_$level = m
-  compose found values iout1_$level iout2_$level iin1_$level iin2_$level idrv1_$level idrv2_$level iclk_$level
-  if vecmin(found) < -1e29
-    let failures = failures + 1
-  end
-
-  * reverse charge of the four main switches of each stage
-  foreach stage 1 2
-    let irev = (abs(i(VI{$stage}A)) - i(VI{$stage}A))/2 + (abs(i(VI{$stage}B)) - i(VI{$stage}B))/2
-    let irev = irev + (abs(i(VO{$stage}A)) - i(VO{$stage}A))/2 + (abs(i(VO{$stage}B)) - i(VO{$stage}B))/2
-    let m = -1e30
-    meas tran m integ irev from=$&start to=$&stop
-    if m < -1e29
-      let failures = failures + 1
-    end
-    let qrev{$stage}_$level = m
-  end
-end
+set stage_numbers = ( 1 2 )
+let level_from = 330e-9
+let level_pitch = 500e-9
+let level_length = 300e-9
+.include bench/model_levels.inc
 
 * ------------------------------------------------------------------------------
 * Idle supply
 * ------------------------------------------------------------------------------
-let idrv1_idle = -1e30
-let idrv2_idle = -1e30
-let iclk_idle = -1e30
-let icmp = -1e30
-let ineg = -i(VD1)
-meas tran idrv1_idle avg ineg from=1730n to=2030n
-let ineg = -i(VD2)
-meas tran idrv2_idle avg ineg from=1730n to=2030n
-let ineg = -i(VDG)
-meas tran iclk_idle avg ineg from=1730n to=2030n
-let ineg = -i(VDC)
-meas tran icmp avg ineg from=130n to=2030n
-compose found values idrv1_idle idrv2_idle iclk_idle icmp
-if vecmin(found) < -1e29
-  let failures = failures + 1
-end
+set idle_from = "1730n"
+set idle_to = "2030n"
+set cmp_from = "130n"
+set cmp_to = "2030n"
+.include bench/model_idle.inc
 
 * ------------------------------------------------------------------------------
 * Divider ratios and string current
 * ------------------------------------------------------------------------------
-let vdiv_v = -1
-let istring = 1
-meas tran vdiv_v find v(vdiv) at=1000n
-meas tran istring avg i(VDIV) from=1000n to=1100n
-let istring = -istring
-if (vdiv_v <= 0) | (istring <= 0)
-  let failures = failures + 1
-end
-foreach code 0 1 2 3 4 5 6 7
-  let m = -1
-  let t_code = 390e-9 + $code*200e-9
-  meas tran m find v(tapd) at=$&t_code
-  if m <= 0
-    let failures = failures + 1
-  end
-  let ratio_$code = m / vdiv_v
-end
+let code_at = 390e-9 + vector(8)*200e-9
+set string_from = "1000n"
+set string_to = "1100n"
+.include bench/model_divider.inc
 
 * ------------------------------------------------------------------------------
 * Comparator trip point
 * ------------------------------------------------------------------------------
-* The deciding edge is the last rising CLK edge before CMP falls. TAP lies
-* between the values of that edge and of the one before, 2 mV lower.
-let half = 0.5*vdd_v
-let t_trip = -1
-let t_edge = -1
-meas tran t_trip when v(cmp)=$&half fall=1 td=150n
-meas tran t_edge when v(clk)=$&half rise=last from=150n to=$&t_trip
-if (t_trip <= 0) | (t_edge <= 0)
-  let failures = failures + 1
-end
-meas tran tap_trip find v(tapc) at=$&t_edge
-let cmp_trip = tap_trip - 0.001
+set trip_from = "150n"
+let tap_step = 2e-3
+.include bench/model_trip.inc
 
 * ------------------------------------------------------------------------------
 * Output reservoir
 * ------------------------------------------------------------------------------
-let m = 1e30
-meas tran m avg i(VCO) from=130n to=2030n
-if m > 1e29
-  let failures = failures + 1
-end
-let cout_pf = -1e12*m*2.03e-6
+let ramp_rate = 1/2.03e-6
+set ramp_from = "130n"
+set ramp_to = "2030n"
+.include bench/model_reservoir.inc
 
 if failures > 0
   echo "ERROR: $&failures measures failed, figures withheld"

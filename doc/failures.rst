@@ -223,3 +223,14 @@ the codes downwards, so the output decays onto each new threshold and its
 first burst starts where every later one does. Each code is averaged from
 its first burst start to its last, and a code without a whole skip period
 stops the bench. Code 0 then reads 3.690 V and code 7 4.411 V at tt.
+
+13. A bench vector hid the reservoir's mid-plate node
+-----------------------------------------------------
+
+The first ccp3 pump run at tt printed 99 V as the largest MIM voltage. The
+gate-drive include counts half periods in a vector named half, and ngspice
+looks up v(half) as that vector before the node of the same name, so the
+MIM measure read the count against VOUT instead of the reservoir's
+mid-plate. Fix: the include's counter is named half_cycle, and no vector of
+a shared include takes the name of a node of either top cell. The pump
+run at ff_hot after the fix read 4.11 V.

@@ -1,10 +1,12 @@
 // =============================================================================
-// ccp_pump.sv  Real-number model of the ccp pump, divider and comparator
+// ccp_pump.sv  Real-number model of the ccp pumps, divider and comparator
 // =============================================================================
 
 `timescale 1ns / 1ps
 
 module ccp_pump #(
+  // Two stages for ccp, three for ccp3
+  parameter int  STAGES  = 2,
   // Defaults from the model bench at tt, sign-off run of e095a36
   // Stage 1, VDD to VMID
   parameter real A1      = 0.99414,
@@ -12,12 +14,18 @@ module ccp_pump #(
   parameter real QREV1   = 34.92e-15,
   parameter real QIN1    = -3.14e-15,
   parameter real QBP1    = 795.61e-15,
-  // Stage 2, VMID to VOUT
+  // Stage 2, VMID to VOUT (V1 to V2 in ccp3)
   parameter real A2      = 0.99486,
   parameter real C2      = 9.435e-12,
   parameter real QREV2   = 32.95e-15,
   parameter real QIN2    = -2.83e-15,
   parameter real QBP2    = 780.36e-15,
+  // Stage 3, V2 to VOUT in ccp3; the same cell as stage 2, with its values
+  parameter real A3      = 0.99486,
+  parameter real C3      = 9.435e-12,
+  parameter real QREV3   = 32.95e-15,
+  parameter real QIN3    = -2.83e-15,
+  parameter real QBP3    = 780.36e-15,
   // Clock path, replicas and comparator
   parameter real QCLK    = 156.98e-15,
   parameter real IIDLE   = 17.58e-6,
@@ -48,16 +56,13 @@ module ccp_pump #(
 );
 
   // Set at declaration, so that a load change at time 0 finds them
-  real a1      = A1;
-  real c1      = C1;
-  real qrev1   = QREV1;
-  real qin1    = QIN1;
-  real qbp1    = QBP1;
-  real a2      = A2;
-  real c2      = C2;
-  real qrev2   = QREV2;
-  real qin2    = QIN2;
-  real qbp2    = QBP2;
+  int  stages      = STAGES;
+  real a    [1:3] = '{A1, A2, A3};
+  real c    [1:3] = '{C1, C2, C3};
+  real qrev [1:3] = '{QREV1, QREV2, QREV3};
+  real qin  [1:3] = '{QIN1, QIN2, QIN3};
+  real qbp  [1:3] = '{QBP1, QBP2, QBP3};
+
   real qclk    = QCLK;
   real iidle   = IIDLE;
   real ctotal  = CTOTAL;
@@ -85,16 +90,16 @@ module ccp_pump #(
   endfunction
 
   initial begin
-    a1       = given("a1", a1);
-    c1       = given("c1", c1);
-    qrev1    = given("qrev1", qrev1);
-    qin1     = given("qin1", qin1);
-    qbp1     = given("qbp1", qbp1);
-    a2       = given("a2", a2);
-    c2       = given("c2", c2);
-    qrev2    = given("qrev2", qrev2);
-    qin2     = given("qin2", qin2);
-    qbp2     = given("qbp2", qbp2);
+    void'($value$plusargs("stages=%d", stages));
+    if (stages < 2 || stages > 3)
+      $fatal(1, "ccp_pump: stages must be 2 or 3, not %0d", stages);
+    for (int k = 1; k <= 3; k++) begin
+      a[k]    = given($sformatf("a%0d", k), a[k]);
+      c[k]    = given($sformatf("c%0d", k), c[k]);
+      qrev[k] = given($sformatf("qrev%0d", k), qrev[k]);
+      qin[k]  = given($sformatf("qin%0d", k), qin[k]);
+      qbp[k]  = given($sformatf("qbp%0d", k), qbp[k]);
+    end
     qclk     = given("qclk", qclk);
     iidle    = given("iidle", iidle);
     ctotal   = given("ctotal", ctotal);
@@ -157,18 +162,44 @@ module ccp_pump #(
   // Packet
   // ---------------------------------------------------------------------------
 
-  // Each stage delivers C (VIN + A VDD - VOUT) - QREV and draws QIN more than
-  // it delivers. VMID carries no charge of its own, so the packet of stage 1
-  // is the input packet of stage 2.
+  // Stage k delivers q_k = C_k (v_(k-1) + A_k VDD - v_k) - QREV_k and draws
+  // QIN_k more than it delivers. The inner nodes hold no charge of their own,
+  // so each stage passes the last stage's packet plus the extra input charge
+  // of the stages after it:
+  //
+  //   q_k = q_N + sum_{j>k} QIN_j
+  //   q_N = [VDD (1 + sum_k A_k) - VOUT
+  //          - sum_k (QREV_k + sum_{j>k} QIN_j) / C_k] / sum_k 1/C_k
+  //
+  // VMID is v_1, the output of stage 1.
   task automatic packet;
-    real q1;
-    real q2;
-    vmid = (c1 * (1.0 + a1) * vdd - qrev1 + c2 * (vout - a2 * vdd) + qrev2 - qin2)
-           / (c1 + c2);
-    q1 = c1 * ((1.0 + a1) * vdd - vmid) - qrev1;
-    q2 = c2 * (vmid + a2 * vdd - vout) - qrev2;
-    vout = vout + q2 / ctotal;
-    q_supply = q_supply + (q1 + qin1) + (q1 + qbp1) + (q2 + qbp2) + qclk;
+    real q [1:3];
+    real gain;
+    real loss;
+    real elastance;
+    real later_qin;
+
+    gain      = 1.0;
+    loss      = 0.0;
+    elastance = 0.0;
+    later_qin = 0.0;
+    for (int k = stages; k >= 1; k--) begin
+      gain      = gain + a[k];
+      loss      = loss + (qrev[k] + later_qin) / c[k];
+      elastance = elastance + 1.0 / c[k];
+      later_qin = later_qin + qin[k];
+    end
+    q[stages] = (vdd * gain - vout - loss) / elastance;
+    for (int k = stages - 1; k >= 1; k--)
+      q[k] = q[k + 1] + qin[k + 1];
+
+    vmid = vdd + a[1] * vdd - (q[1] + qrev[1]) / c[1];
+    vout = vout + q[stages] / ctotal;
+
+    // stage 1's input, every stage's plates, the clock path
+    q_supply = q_supply + q[1] + qin[1] + qclk;
+    for (int k = 1; k <= stages; k++)
+      q_supply = q_supply + q[k] + qbp[k];
   endtask
 
   // ---------------------------------------------------------------------------

@@ -2,18 +2,31 @@
 # datasheet_plots.tcl  Datasheet curves from the make datasheet runs
 # ==============================================================================
 #
-#   tclsh scripts/datasheet_plots.tcl RUNS LOAD_RECORD OUT
+#   tclsh scripts/datasheet_plots.tcl RUNS LOAD_RECORD OUT [ccp|ccp3]
 #
-# RUNS holds the folders that make datasheet writes, LOAD_RECORD is the
-# model's load table, OUT receives the PNGs.
+# RUNS holds the folders that make datasheet writes for one top cell,
+# LOAD_RECORD is the model's load table, OUT receives the PNGs. ccp3 has the
+# start-up and load curves alone, named datasheet_ccp3_*.png.
 
 source [file join [file dirname [info script]] files.tcl]
 
-lassign $argv runs record out
-if {$out eq ""} {
-    puts stderr "usage: datasheet_plots.tcl RUNS LOAD_RECORD OUT"
+lassign $argv runs record out design
+if {$design eq ""} {
+    set design ccp
+}
+if {$out eq "" || $design ni {ccp ccp3}} {
+    puts stderr "usage: datasheet_plots.tcl RUNS LOAD_RECORD OUT \[ccp|ccp3\]"
     exit 2
 }
+
+# Axes and traces of each top cell
+set designs {
+    ccp  {prefix ""      nodes {VMID}   startup_x 10.5 startup_y {-0.2 4.8}
+          load_y {3.8 4.2}}
+    ccp3 {prefix "ccp3_" nodes {V1 V2}  startup_x 8.0  startup_y {-0.2 5.8}
+          load_y {4.7 5.3}}
+}
+set shape [dict get $designs $design]
 
 proc fail {message} {
     puts stderr "datasheet_plots: $message"
@@ -40,7 +53,8 @@ set border lw 1
 
 proc plot {name body} {
     global style out
-    set png [file join $out datasheet_$name.png]
+    global shape
+    set png [file join $out datasheet_[dict get $shape prefix]$name.png]
     set script "$style\nset output '$png'\n$body\n"
     if {[catch {exec gnuplot << $script} message]} {
         fail "gnuplot failed on $name: $message"
@@ -54,38 +68,46 @@ proc plot {name body} {
 
 # Start-up, typical corner, time from enable (560 ns)
 set data [need [file join $runs curves spec startup tt startup.dat]]
+set traces "'$data' every ::1 using ((\$1-560e-9)*1e6):2 with lines lw 2 title 'VOUT'"
+set column 3
+foreach node [dict get $shape nodes] {
+    append traces ", \\\n     '' every ::1 using ((\$1-560e-9)*1e6):$column with lines lw 2 title '$node'"
+    incr column
+}
+append traces ", \\\n     '' every ::1 using ((\$1-560e-9)*1e6):$column with lines lw 1 title 'READY'"
+lassign [dict get $shape startup_y] low high
 plot startup "
 set xlabel 'Time from EN (us)'
 set ylabel 'V'
-set xrange \[-0.6:10.5\]
-set yrange \[-0.2:4.8\]
+set xrange \[-0.6:[dict get $shape startup_x]\]
+set yrange \[$low:$high\]
 set key bottom right box opaque
-plot '$data' every ::1 using ((\$1-560e-9)*1e6):2 with lines lw 2 title 'VOUT', \\
-     '' every ::1 using ((\$1-560e-9)*1e6):3 with lines lw 2 title 'VMID', \\
-     '' every ::1 using ((\$1-560e-9)*1e6):4 with lines lw 1 title 'READY'
+plot $traces
 "
 
-# Ripple in regulation, typical corner, 20 uA, after the deck's settling
-set data [need [file join $runs curves spec regulate tt regulate.dat]]
-plot ripple "
-set xlabel 'Time (us)'
-set ylabel 'VOUT (V)'
-set xrange \[1.0:2.8\]
-set key off
-plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1.5
-"
+if {$design eq "ccp"} {
+    # Ripple in regulation, typical corner, 20 uA, after the deck's settling
+    set data [need [file join $runs curves spec regulate tt regulate.dat]]
+    plot ripple "
+    set xlabel 'Time (us)'
+    set ylabel 'VOUT (V)'
+    set xrange \[1.0:2.8\]
+    set key off
+    plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1.5
+    "
 
-# VOUT stepped through the codes, typical corner, 20 uA
-set data [need [file join $runs curves spec trim tt trim.dat]]
-plot trim "
-set xlabel 'Time (us)'
-set ylabel 'VOUT (V)'
-set yrange \[3.5:4.6\]
-set key off
-set label 'code 7' at 0.3,4.54
-set label 'code 0' at 15.8,3.55
-plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1
-"
+    # VOUT stepped through the codes, typical corner, 20 uA
+    set data [need [file join $runs curves spec trim tt trim.dat]]
+    plot trim "
+    set xlabel 'Time (us)'
+    set ylabel 'VOUT (V)'
+    set yrange \[3.5:4.6\]
+    set key off
+    set label 'code 7' at 0.3,4.54
+    set label 'code 0' at 15.8,3.55
+    plot '$data' every ::1 using (\$1*1e6):2 with lines lw 1
+    "
+}
 
 # ------------------------------------------------------------------------------
 # Load points
@@ -147,7 +169,7 @@ plot load "
 set xlabel 'Load current (uA)'
 set ylabel 'VOUT (V)'
 set y2label 'Efficiency (%)'
-set yrange \[3.8:4.2\]
+set yrange \[[join [dict get $shape load_y] :]\]
 set y2range \[0:70\]
 set ytics nomirror
 set y2tics

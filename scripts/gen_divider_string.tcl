@@ -1,14 +1,27 @@
 # ==============================================================================
-# gen_divider_string.tcl  Types out the string of ccp_divider
+# gen_divider_string.tcl  Types out the string of a divider
 # ==============================================================================
 #
-#   tclsh scripts/gen_divider_string.tcl
+#   tclsh scripts/gen_divider_string.tcl ccp|ccp3
 #
-# Its output is pasted as the String section of netlist/ccp_divider.spice.
+# Its output is pasted as the String section of netlist/ccp_divider.spice or
+# netlist/ccp3_divider.spice.
 
-# Tap positions in fine units above VSS
-set taps  {308 299 291 283 276 269 262 256}
-set total 938
+# Tap positions in fine units above VSS, string length, and the fine-unit
+# position of a node that the string brings out (ccp3's half of VOUT)
+set strings {
+  ccp  {taps {308 299 291 283 276 269 262 256} total 938  half {}}
+  ccp3 {taps {333 327 321 316 310 305 300 295} total 1306 half 653}
+}
+
+if {[llength $argv] != 1 || ![dict exists $strings [lindex $argv 0]]} {
+  puts stderr "usage: gen_divider_string.tcl [join [dict keys $strings] |]"
+  exit 2
+}
+set string [dict get $strings [lindex $argv 0]]
+set taps  [dict get $string taps]
+set total [dict get $string total]
+set half  [dict get $string half]
 
 # ------------------------------------------------------------------------------
 # Units
@@ -58,10 +71,21 @@ proc partition {count} {
   list $about [lrepeat $long $long_l] [lrepeat $fine $fine_l]
 }
 
-set upper [expr {$total - [lindex $taps 0]}]
-lassign [partition $upper] about long_parts fine_parts
-puts "* upper string, $upper units ($about)"
-puts [chain U upper VOUT tap0 [concat $long_parts $fine_parts]]
+set top_units [expr {$total - [lindex $taps 0]}]
+if {$half eq ""} {
+  lassign [partition $top_units] about long_parts fine_parts
+  puts "* upper string, $top_units units ($about)"
+  puts [chain U upper VOUT tap0 [concat $long_parts $fine_parts]]
+} else {
+  set over [expr {$total - $half}]
+  lassign [partition $over] about long_parts fine_parts
+  puts "* VOUT to HALF, $over units ($about)"
+  puts [chain H upper VOUT HALF [concat $long_parts $fine_parts]]
+  set under [expr {$half - [lindex $taps 0]}]
+  lassign [partition $under] about long_parts fine_parts
+  puts "\n* HALF to tap0, $under units ($about)"
+  puts [chain U middle HALF tap0 [concat $long_parts $fine_parts]]
+}
 
 for {set k 0} {$k < 7} {incr k} {
   set next [expr {$k + 1}]

@@ -2,9 +2,9 @@
 # model.tcl  Pump model fit, match and recorded runs
 # ==============================================================================
 #
-#   tclsh scripts/model.tcl run                  the model bench under signoff
-#   tclsh scripts/model.tcl fit LOG              parameters from a stage-bench log
-#   tclsh scripts/model.tcl records load|trim|step   tables under build/model
+#   tclsh scripts/model.tcl run [ccp3]                    the model bench under signoff
+#   tclsh scripts/model.tcl fit LOG [ccp3]                parameters from a stage-bench log
+#   tclsh scripts/model.tcl records load|trim|step [ccp3] tables under build/model
 
 source [file join [file dirname [info script]] files.tcl]
 source [file join [file dirname [info script]] spice.tcl]
@@ -16,6 +16,35 @@ set levels  {1 2 3}
 set c_load  50e-12
 set c_wire  80e-15
 set vref    1.2
+
+# Stages, decks, open-loop load and folder of each design. The open-loop load
+# of ccp3 is the corner's iload_open, from the environment of the bench.
+set designs {
+    ccp {
+        stages      2
+        stage_deck  bench/model_stages.sp
+        open_deck   bench/model_open.sp
+        open_load   20e-6
+        folder      build/model
+        config      signoff/ccp.toml
+    }
+    ccp3 {
+        stages      3
+        stage_deck  bench/ccp3/model_stages.sp
+        open_deck   bench/ccp3/model_open.sp
+        open_load   SIGNOFF_ILOAD_OPEN
+        folder      build/model/ccp3
+        config      signoff/ccp3.toml
+    }
+}
+
+proc design {name key} {
+    global designs
+    if {![dict exists $designs $name]} {
+        error "no design $name: [join [dict keys $designs] " or "]"
+    }
+    return [dict get $designs $name $key]
+}
 
 # ------------------------------------------------------------------------------
 # Files and figures
@@ -119,22 +148,27 @@ proc fit_stage {found stage vin vdd idle} {
         dev$stage [expr {100.0 * $deviation / $largest}]]
 }
 
-proc fit {found} {
+# A chain of STAGES stages; stage 1 takes VDD, every later one its vin figure
+proc fit {found stages} {
     global period levels c_load c_wire vref
     set vdd [figure $found vdd_v]
-    set idle1 [figure $found idrv1_idle]
-    set idle2 [figure $found idrv2_idle]
     set idle_clock [figure $found iclk_idle]
 
-    set params [fit_stage $found 1 $vdd $vdd $idle1]
-    set params [dict merge $params [fit_stage $found 2 [figure $found vin2_v] $vdd $idle2]]
+    set params [dict create stages $stages]
+    set idle $idle_clock
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set vin [expr {$stage == 1 ? $vdd : [figure $found vin${stage}_v]}]
+        set idle_stage [figure $found idrv${stage}_idle]
+        set params [dict merge $params [fit_stage $found $stage $vin $vdd $idle_stage]]
+        set idle [expr {$idle + $idle_stage}]
+    }
 
     set clock {}
     foreach level $levels {
         lappend clock [expr {([figure $found iclk_$level] - $idle_clock) * $period / 2}]
     }
     dict set params qclk [mean $clock]
-    dict set params iidle [expr {$idle_clock + $idle1 + $idle2 + [figure $found icmp]}]
+    dict set params iidle [expr {$idle + [figure $found icmp]}]
     dict set params ctotal [expr {[figure $found cout_pf] * 1e-12 + $c_load + $c_wire}]
     set string [figure $found istring]
     if {$string <= 0.0} {
@@ -160,22 +194,17 @@ proc fit {found} {
 # Printing
 # ------------------------------------------------------------------------------
 
-# Printed name, parameter, scale
+# Printed name, parameter, scale; each stage's rows with N for its number
+set printed_stage {
+    aN            aN       1
+    cN_pf         cN       1e12
+    routN_kohm    cN       rout
+    qrevN_fc      qrevN    1e15
+    qinN_fc       qinN     1e15
+    qbpN_fc       qbpN     1e15
+    fit_devN_pct  devN     1
+}
 set printed {
-    a1            a1       1
-    c1_pf         c1       1e12
-    rout1_kohm    c1       rout
-    qrev1_fc      qrev1    1e15
-    qin1_fc       qin1     1e15
-    qbp1_fc       qbp1     1e15
-    fit_dev1_pct  dev1     1
-    a2            a2       1
-    c2_pf         c2       1e12
-    rout2_kohm    c2       rout
-    qrev2_fc      qrev2    1e15
-    qin2_fc       qin2     1e15
-    qbp2_fc       qbp2     1e15
-    fit_dev2_pct  dev2     1
     qclk_fc       qclk     1e15
     iidle_ua      iidle    1e6
     ctotal_pf     ctotal   1e12
@@ -193,8 +222,12 @@ set printed {
 
 # Output resistance of a stage, two packets a period: T / (2 C)
 proc print_params {params} {
-    global printed period
-    foreach {name key scale} $printed {
+    global printed printed_stage period
+    set rows {}
+    for {set stage 1} {$stage <= [dict get $params stages]} {incr stage} {
+        lappend rows {*}[string map [list N $stage] $printed_stage]
+    }
+    foreach {name key scale} [concat $rows $printed] {
         set value [dict get $params $key]
         if {$scale eq "rout"} {
             set value [expr {$period / (2 * $value) / 1e3}]
@@ -242,30 +275,48 @@ proc simulate {image args} {
     return $output
 }
 
-proc run_bench {} {
+# The open-loop load: a current, or the environment variable that holds it
+proc open_load {design} {
+    global env
+    set load [design $design open_load]
+    if {[string is double -strict $load]} {
+        return $load
+    }
+    if {![info exists env($load)]} {
+        error "$load is not set"
+    }
+    if {![string is double -strict $env($load)] || $env($load) <= 0.0} {
+        error "$load is not a load current: $env($load)"
+    }
+    return $env($load)
+}
+
+proc run_bench {design} {
     global env root
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
+    set load [open_load $design]
 
     # Block benches and fit
-    set params [fit [spice stages bench/model_stages.sp]]
+    set params [fit [spice stages [design $design stage_deck]] [design $design stages]]
     print_params $params
     set arguments [plusargs $params]
     write_file [file join $env(SIGNOFF_DIR) model.args] $arguments
-    file mkdir [file join $root build model]
-    write_file [file join $root build model $env(SIGNOFF_CORNER).args] $arguments
+    set folder [file join $root [design $design folder]]
+    file mkdir $folder
+    write_file [file join $folder $env(SIGNOFF_CORNER).args] $arguments
 
     # Model, open loop
     set image [compile $env(SIGNOFF_DIR) model/pump_open_tb.sv {}]
     set vdd [format %.6g $env(SIGNOFF_VDD)]
-    set output [simulate $image {*}$arguments +vdd=$vdd +iload=20e-6 +tick_ns=1]
+    set output [simulate $image {*}$arguments +vdd=$vdd +iload=$load +tick_ns=1]
     set model [figure [figures $output] vout_model]
 
     # Transistors, open loop
-    set transistor [figure [spice open bench/model_open.sp] vout_open]
+    set transistor [figure [spice open [design $design open_deck]] vout_open]
 
     puts "vout_model = $model"
     puts "vout_transistor = $transistor"
@@ -300,11 +351,11 @@ proc step_extreme {values which} {
 set corners {tt ss_cold ff_hot}
 set corner_vdd {tt 1.8 ss_cold 1.62 ff_hot 1.98}
 
-proc corner_args {corner} {
+proc corner_args {design corner} {
     global root
-    set path [file join $root build model $corner.args]
+    set path [file join $root [design $design folder] $corner.args]
     if {![file exists $path]} {
-        error "no fitted parameters for $corner: run signoff sim signoff/ccp.toml model --corner $corner"
+        error "no fitted parameters for $corner: run signoff sim [design $design config] model --corner $corner"
     }
     return [regexp -all -inline {\S+} [read_file $path]]
 }
@@ -327,9 +378,9 @@ proc loop_run {image arguments} {
     return $segments
 }
 
-proc records {kind} {
+proc records {kind design} {
     global root corners corner_vdd
-    set folder [file join $root build model]
+    set folder [file join $root [design $design folder]]
     file mkdir $folder
     set image [compile $folder model/pump_loop_tb.sv [list [file join $root rtl ccp_ctrl.sv]]]
     set rows {}
@@ -338,7 +389,7 @@ proc records {kind} {
             lappend rows [format "%-8s %8s %9s %9s %9s %9s %9s" \
                 corner load_ua vout_v ripple_mv duty_pct idd_ua eff_pct]
             foreach corner $corners {
-                set arguments [corner_args $corner]
+                set arguments [corner_args $design $corner]
                 foreach load {0 5 10 15 20 25 30 35 40} {
                     set segment [lindex [loop_run $image [list {*}$arguments \
                         +vdd=[dict get $corner_vdd $corner] +code=3 +load0=${load}e-6]] 0]
@@ -352,7 +403,7 @@ proc records {kind} {
         trim {
             lappend rows [format "%-8s %6s %5s %9s %9s %9s" corner vdd code vout_v duty_pct regulates]
             foreach corner $corners {
-                set arguments [corner_args $corner]
+                set arguments [corner_args $design $corner]
                 foreach vdd {1.62 1.8 1.98} {
                     foreach code {0 1 2 3 4 5 6 7} {
                         set segment [lindex [loop_run $image [list {*}$arguments \
@@ -368,7 +419,7 @@ proc records {kind} {
         step {
             lappend rows [format "%-8s %8s %9s %9s %9s %9s" corner load_ua vout_v vmin_v vmax_v duty_pct]
             foreach corner $corners {
-                set arguments [list {*}[corner_args $corner] +vdd=[dict get $corner_vdd $corner] \
+                set arguments [list {*}[corner_args $design $corner] +vdd=[dict get $corner_vdd $corner] \
                     +code=3 +segments=4 +load0=0 +load1=20e-6 +load2=40e-6 +load3=20e-6]
                 foreach segment [loop_run $image $arguments] {
                     lappend rows [format "%-8s %8.0f %9.4f %9.4f %9.4f %9.1f" $corner \
@@ -391,28 +442,41 @@ proc records {kind} {
 # Command line
 # ------------------------------------------------------------------------------
 
+# The design is an optional last word, ccp when left out
+proc design_word {index} {
+    global argv
+    if {[llength $argv] > $index} {
+        return [lindex $argv $index]
+    }
+    return ccp
+}
+
 switch -- [lindex $argv 0] {
     run {
-        run_bench
-    }
-    fit {
-        if {[llength $argv] != 2} {
-            puts stderr "usage: model.tcl fit LOG"
+        if {[llength $argv] > 2} {
+            puts stderr "usage: model.tcl run \[ccp3\]"
             exit 2
         }
-        set params [fit [figures [read_file [lindex $argv 1]]]]
+        run_bench [design_word 1]
+    }
+    fit {
+        if {[llength $argv] < 2 || [llength $argv] > 3} {
+            puts stderr "usage: model.tcl fit LOG \[ccp3\]"
+            exit 2
+        }
+        set params [fit [figures [read_file [lindex $argv 1]]] [design [design_word 2] stages]]
         print_params $params
         puts "plusargs: [plusargs $params]"
     }
     records {
-        if {[llength $argv] != 2} {
-            puts stderr "usage: model.tcl records load|trim|step"
+        if {[llength $argv] < 2 || [llength $argv] > 3} {
+            puts stderr "usage: model.tcl records load|trim|step \[ccp3\]"
             exit 2
         }
-        records [lindex $argv 1]
+        records [lindex $argv 1] [design_word 2]
     }
     default {
-        puts stderr "usage: model.tcl run | fit LOG | records load|trim|step"
+        puts stderr "usage: model.tcl run \[ccp3\] | fit LOG \[ccp3\] | records load|trim|step \[ccp3\]"
         exit 2
     }
 }

@@ -16,6 +16,9 @@ its output near IN minus a threshold at start-up.
 
 ## 1. Block diagram
 
+The two top cells share every block but the divider and the output
+reservoir. ccp_top chains two stages to 4.0 V:
+
 ```
  CLK ──┬──────────────────────────────┬──────────────────┐
  EN ──►│ ccp_ctrl (logic) ◄── CMP ────┤ ccp_comparator   │◄── VREF 1.2 V
@@ -23,7 +26,7 @@ its output near IN minus a threshold at start-up.
        │ tap decode, READY ──► READY  │ SR latch         │◄── TAP
        │PUMP_EN        │SEL[7:0]      └──────────────────┘      ▲
        ▼               ▼                                        │
- ccp_clkgen          ccp_divider (res_high_po string, 8 TGs) ───┘
+ ccp_clkgen          ccp_divider (res_high_po string, ccp_tapsel) ┘
  (gating switch,       ▲
   NOR latch)           │ VOUT
    │P1   │P2           │
@@ -31,6 +34,21 @@ its output near IN minus a threshold at start-up.
    │     │             │
  VDD ─► ccp_stage ─ VMID ─► ccp_stage ─► VOUT ── ccp_cout 62.5 pF
         (well rails)         (well rails)
+```
+
+ccp3_top chains three stages to 5.0 V, with six plate drivers, its own
+divider and a series reservoir whose shared plate the string holds at half
+of VOUT:
+
+```
+ ccp_ctrl, ccp_clkgen, ccp_comparator as in ccp_top
+   │P1   │P2
+ ccp_clkbuf x 6
+   │     │
+ VDD ─► ccp_stage ─ V1 ─► ccp_stage ─ V2 ─► ccp_stage ─► VOUT ──┬── ccp3_cout
+                                                              │   2 x 125 pF in series
+                                    ccp3_divider ─ HALF ──────┼── (mid-plate)
+                                    (1.48 Mohm, ccp_tapsel) ◄─┘
 ```
 
 ## 2. Ports
