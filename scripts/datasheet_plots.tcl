@@ -22,9 +22,9 @@ if {$out eq "" || $design ni {ccp ccp3}} {
 # Axes and traces of each top cell
 set designs {
     ccp  {prefix ""      nodes {VMID}   startup_x 10.5 startup_y {-0.2 4.8}
-          load_y {3.8 4.2}}
+          load_y {3.8 4.2} load_y2 {0 70}}
     ccp3 {prefix "ccp3_" nodes {V1 V2}  startup_x 8.0  startup_y {-0.2 5.8}
-          load_y {4.7 5.3}}
+          load_y {4.8 5.2} load_y2 {0 80}}
 }
 set shape [dict get $designs $design]
 
@@ -134,7 +134,8 @@ proc run_load {deck} {
 }
 
 set rows {}
-set logs [glob -nocomplain [file join $runs load spec regulate * run.log]]
+# the runs at the default code alone; ccp3 also runs its regulate deck at code 7
+set logs [glob -nocomplain [file join $runs load spec regulate tt_iload_* run.log]]
 lappend logs [file join $runs curves spec regulate tt run.log]
 foreach log $logs {
     set text [read_file [need $log]]
@@ -170,7 +171,7 @@ set xlabel 'Load current (uA)'
 set ylabel 'VOUT (V)'
 set y2label 'Efficiency (%)'
 set yrange \[[join [dict get $shape load_y] :]\]
-set y2range \[0:70\]
+set y2range \[[join [dict get $shape load_y2] :]\]
 set ytics nomirror
 set y2tics
 set key bottom right box opaque

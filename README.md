@@ -66,6 +66,10 @@ The top cell `ccp_top` (`netlist/ccp_top.spice`) has these ports.
 | VOUT | output | regulated output, 3.7 to 4.4 V by code |
 | READY | output | high from the rising CLK edge that ends the first skipped cycle after enable, which is the first time VOUT reaches regulation; cleared at once by EN low |
 
+The three-stage top cell `ccp3_top` (`netlist/ccp3_top.spice`) has the same ports.
+Its VOUT is 4.76 to 5.32 V by code, with 3'b011 at 5.0 V, and its datasheet section gives
+its figures.
+
 With EN low and CLK running, the replica doublers of the well rails keep running; stopping CLK
 stops them. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics over the
 corners, the trim table at each corner, the timing of EN, TRIM and READY, and the curves.
@@ -153,19 +157,22 @@ runs `.ci/setup`, which installs missing tools from Debian's packages:
 | Command | What it does |
 |---|---|
 | `make regulate` | builds the controller netlist and runs the main bench (regulation at the typical corner) |
-| `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/`, each timed |
 
 `make sizing` reruns the switch-sizing fit and `make widths` the width sweep, both recorded in
 `doc/sizing.rst`,
-`make model-records` reruns the closed-loop records of the pump model in `doc/model.rst`, and
+`make model-records` and `make model-records-ccp3` rerun the closed-loop records of the pump
+model in `doc/model.rst`, and
 `make layout` draws the finished cells into `build/layout/` with Magic.
 `make flow` places and routes `ccp_ctrl` with the OpenROAD flow into `build/flow/`,
 as described in "ccp_ctrl logic flow", section 1.
 `make pictures` renders each drawn cell from its GDS into `doc/layout_CELL.png`
 with KLayout, in the PDK's layer colours, at 600 pixels on the long side.
 `make logic-bench` runs the logic bench and reset test around the pump model into
-`build/logic/`, and `make datasheet` reruns the benches behind the datasheet curves and
-draws them into `doc/datasheet_*.png` with gnuplot.
+`build/logic/`, and `make datasheet` and `make datasheet-ccp3` rerun the benches behind the
+datasheet curves and draw them into `doc/datasheet_*.png` with gnuplot. `.ci/run` prints
+the wall and processor time of every configuration and of the whole run, against the CI
+budget of 25 minutes on 8 cores and 200 processor-minutes.
 
 ## 6. Tools
 
@@ -184,13 +191,13 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list,
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit per block, and `ccp_top`; the divider's string is typed out by `scripts/gen_divider_string.tcl` |
+| `netlist/` | one SPICE subcircuit per block, and the top cells `ccp_top` and `ccp3_top`; every one is hand-written but the strings of the two dividers, which `scripts/gen_divider_string.tcl` types out |
 | `rtl/` | `ccp_ctrl.sv`, mapped to sky130_fd_sc_hd by `scripts/synth_ctrl.tcl` |
 | `model/` | real-number SystemVerilog model of the pump, divider and comparator, and its testbenches |
 | `flow/` | design configuration, SDC and step scripts of the OpenROAD flow that places and routes `ccp_ctrl`, and its driver `run.tcl` |
-| `bench/` | ngspice decks of every bench |
+| `bench/` | ngspice decks of every bench, ccp3's in `bench/ccp3/`, and the includes that both top cells' decks share (supplies, measures) |
 | `layout/` | Magic Tcl scripts that draw each finished cell from the PDK's device generators, with their shared drawing procs in `layout/common/` |
 | `scripts/` | Tcl scripts (logic mapping, SPICE writer, widen, model and logic benches, datasheet curves) and the Python script that renders the layout pictures |
-| `signoff/` | sign-off configurations (`ccp.toml` for the whole pump, one of kind analog per drawn cell), locked limits and pending list |
+| `signoff/` | sign-off configurations (`ccp.toml` for the whole pump, `ccp3.toml` for the three-stage pump, one of kind analog per drawn cell), locked limits and pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, simulation settings, switch sizing, pump model, logic bench, logic flow, and the layout pictures and datasheet curves |
