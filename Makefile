@@ -43,7 +43,13 @@ unit: setup ctrl-test ctrl-gate-test flow-test logic build/layout/ccp_clkbuf.gds
 
 # Every configuration but ccp runs beside it and prints when it is done. Each
 # run is timed (wall, user and system seconds) into build/test/NAME.time.
+# The cores are split between ccp and ccp3 about as their processor time
+# (five to three), and each drawn cell takes one, because ngspice runs slow
+# each other down when there are more of them than cores.
 OTHER_CONFIGS := $(filter-out signoff/ccp.toml,$(CONFIGS))
+CORES      := $(shell nproc)
+CCP_CORES  := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
+CCP3_CORES := $(shell echo $$(( $(CORES) > $(CCP_CORES) ? $(CORES) - $(CCP_CORES) : 1 )))
 TIMED = /usr/bin/time -f "%e %U %S" -o build/test/$$name.time
 
 test: setup ctrl layout unit
@@ -51,9 +57,10 @@ test: setup ctrl layout unit
 	@status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(TIMED) $(SIGNOFF) run $$config > build/test/$$name.txt 2>&1 & pids="$$pids $$!"; \
+	  cores=1; [ $$name = ccp3 ] && cores=$(CCP3_CORES); \
+	  $(TIMED) $(SIGNOFF) run $$config -j $$cores > build/test/$$name.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	name=ccp; $(TIMED) $(SIGNOFF) run signoff/ccp.toml || status=1; \
+	name=ccp; $(TIMED) $(SIGNOFF) run signoff/ccp.toml -j $(CCP_CORES) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(OTHER_CONFIGS); do \
 	  cat build/test/$$(basename $$config .toml).txt; \

@@ -22,8 +22,9 @@ meas tran pumping avg pump from=$&final_start to=$&run_stop
 meas tran vlogic avg rail from=$&final_start to=$&run_stop
 let duty_pct = 100*pumping/vlogic
 
-* A pump that has not reached regulation by the end has no final value, so
-* the whole run from enable is reported and the row fails.
+* A pump that has not reached regulation by the end has no final value. Its
+* t90 is then reported as 1000 us, past any limit, so the row fails however
+* short the run is.
 meas tran ten when v(EN)={vdd/2} rise=1
 let v90 = 0.9*vfinal
 meas tran t90 when vo=v90 rise=1
@@ -31,7 +32,7 @@ let t90_us = 1e6*(t90 - ten)
 meas tran vmid_min min v($first) from=600n to=$&run_stop
 
 * READY at the end of the first skipped cycle; a run that never skips reports
-* the whole run, as t90 does
+* the whole run from enable
 let ready_max = 0
 meas tran ready_max max v(READY) from=600n to=$&run_stop
 let ready_us = 1e6*(run_stop - ten)
@@ -41,7 +42,7 @@ if ready_max > vlogic/2
 end
 if vfinal < v_regulating
   echo "startup: output $&vfinal V at the end of the run, not regulating"
-  let t90_us = 1e6*(run_stop - ten)
+  let t90_us = 1000
 end
 
 * junctions, device voltages and MIM voltages from enable

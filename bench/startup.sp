@@ -29,12 +29,12 @@ CL VOUT VSSI 50p
 +     v(xtop.ck1a) v(xtop.ck1b) v(xtop.ck2a) v(xtop.ck2b) v(xtop.xdiv.tap3) v(EN) v(READY)
 * Maximum step from a convergence run at ss_cold: 1 ns moved t90 by 1 ns, the
 * pair swing by 0.01 points and the junction bias by 1.5 mV against 0.5 ns
-.tran 1n 11u
+.tran 1n 8u
 
 .control
 run
 
-let run_stop = 11e-6
+let run_stop = 8e-6
 let v_regulating = 3.88
 set first = xtop.vmid
 set stages = ( xtop.xs1 xtop.xs2 )

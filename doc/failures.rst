@@ -234,3 +234,29 @@ MIM measure read the count against VOUT instead of the reservoir's
 mid-plate. Fix: the include's counter is named half_cycle, and no vector of
 a shared include takes the name of a node of either top cell. The pump
 run at ff_hot after the fix read 4.11 V.
+
+14. The widening bench lost the includes of the pump deck
+---------------------------------------------------------
+
+The first CI run with the shared measures (commit 88e7bf3) failed the
+widening row at ss_cold: ngspice stopped on "Could not find include file
+bench/junctions.inc". The widen and model commands run their decks in
+their own folders and make the deck's includes absolute, but pump.inc now
+includes the stage measures itself, and ngspice looks for a nested include
+beside the including file and in the working folder. Fix: the commands'
+.spiceinit sets sourcepath to the project's root, as the measure tests do.
+The widening run at ss_cold then gave -0.277 %, as before.
+
+15. CI over its time budget with ccp3 beside ccp
+------------------------------------------------
+
+The same CI run took 29.8 min on 8 cores and 210.8 processor-minutes
+against 25 min and 200. Both whole-circuit configurations ran with all
+eight cores each, so sixteen ngspice runs shared eight cores, and each ran
+slower per processor-second: the ccp startup deck at ss_cold took 515 s
+of wall time there against 203 s alone (8 us run, 201 s of processor
+time). Fix: make test gives ccp five cores and ccp3 three, about as their
+processor time, and each drawn cell one. The startup decks were also cut
+to 8 us (ccp) and 7 us (ccp3), and report a t90 of 1000 us when they do
+not regulate, so that the shorter run cannot pass a pump that never
+starts.

@@ -45,14 +45,70 @@ both runs and their wall times on a loaded 8-core machine.
      - reenable_delay_ns 110.706 and 110.697, vout_after 3.9971 and 3.9973 V
      - 587 s and 263 s
 
-A 1 ns step was also run on the regulate deck. It moved vout_mean by 5.4 mV
-and efficiency by 3.9 points, because the supply current peaks are only a
-few tenths of a nanosecond wide, so 0.5 ns was kept.
+A 1 ns step was also run then on the regulate deck of that time, which took
+its figures over a fixed window. It moved vout_mean by 5.4 mV and
+efficiency by 3.9 points, and 0.5 ns was kept.
+
+The regulate, startup, idle and trim decks now step at most 1 ns, from the
+convergence runs in the table below, made on the extracted core of commit
+f0e8e65 against the same decks at 0.5 ns (the CI run of 9252e36 for ccp,
+runs of the 0.5 ns decks for ccp3, whose regulate and startup runs had the
+first divider string, 1244 units). Their means run over whole skip
+periods (section 2), and the step control of the Gear method still takes
+short steps through every plate edge. The wall times were taken on a
+loaded machine and show the ratio only. The reenable deck, which runs once,
+keeps 0.5 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Deck
+     - Corner
+     - Figures at 0.5 ns and at 1 ns
+   * - regulate
+     - tt
+     - vout_mean 4.0007 and 4.0008 V, ripple_pp 96.80 and 96.81 mV,
+       efficiency_pct 46.76 and 46.79, fwd_max_v 0.1467 and 0.1458 V;
+       107 s and 75 s
+   * - regulate
+     - ff_hot
+     - vout_mean 4.0292 and 4.0293 V, ripple_pp 142.6 and 142.5 mV,
+       efficiency_pct 39.36 and 39.38, fwd_max_v 0.1442 and 0.1457 V
+   * - ccp3 regulate
+     - tt
+     - vout_mean 5.0093 and 5.0094 V, efficiency_pct 44.88 and 44.91,
+       fwd_max_v 0.1841 and 0.1839 V; 144 s and 112 s
+   * - ccp3 regulate
+     - ff_hot
+     - code 3: vout_mean 5.0268 and 5.0269 V, vout_peak 5.0951 and
+       5.0953 V, fwd_max_v 0.2009 and 0.1985 V; code 7: vout_mean 5.3332
+       and 5.3334 V, vout_peak 5.3946 and 5.3947 V; 180 s and 109 s
+   * - startup
+     - ss_cold
+     - t90_us 2.7186 and 2.7194, swing_min_pct 94.30 and 94.31,
+       vmid_low_us 0.9055 and 0.9048, fwd_max_v 0.2130 and 0.2115 V;
+       557 s and 321 s
+   * - ccp3 startup
+     - ss_cold
+     - t90_us 3.772 and 3.787, swing_min_pct 93.89 and 94.30, fwd_max_v
+       0.1838 and 0.1811 V, duty_pct 27.5 and 33.2 (a different burst
+       pattern in the last 1.5 us); 365 s and 339 s
+   * - idle
+     - ff_hot
+     - iq_ua 46.442 and 46.441; 303 s and 226 s
+   * - trim
+     - tt
+     - every code within 0.2 mV, step_min 93.03 and 93.02 mV, step_max
+       112.92 and 112.90 mV; 746 s and 423 s
+   * - ccp3 model_open
+     - tt
+     - vout_open 5.30342 and 5.30410 V (0.2 ns against 1 ns)
 
 The convergence runs of the idle and reenable decks above were made on
 copies of the decks; the committed idle, reenable and trim decks kept a
 0.1 ns step through commit 1fd3ae1, and took 430 to 770 s each in CI. They now
-run at 0.5 ns. The trim deck at 0.5 ns, against the same deck at 0.1 ns in
+ran at 0.5 ns until the runs above. The trim deck at 0.5 ns, against the same deck at 0.1 ns in
 the CI run of 3c41a62 (extracted core, tt), gave the codes within 0.2 mV,
 step_min 94.81 and 94.79 mV, step_max 109.15 and 109.14 mV, in 463 s of
 processor time against 771 s. The reenable deck, shortened as below, gave
@@ -126,11 +182,20 @@ read 25.4, 27.1 and 37.0 uA, with one burst or none inside it. The reenable deck
 takes the recovered output from 6 to 7.5 us, 2 us after the re-enable as
 before.
 
+The ccp startup deck runs 8 us and ccp3's 7 us from time zero (EN at
+0.56 us). At ss_cold READY rises 3.65 and 4.75 us after EN, so the final
+value over the last 1.5 us is taken in regulation. A pump that has not
+regulated by the end reports a t90 of 1000 us, so a short run can never
+pass the start-up row. At ss_cold the ccp deck gave t90_us 2.7194 at 11 us
+and 2.7176 at 8 us, and took 201 s of processor time on an idle machine.
+
 3. Stage measures
 =================
 
-The startup, regulate, pump and stage decks share three measures of the
-stages, each kept in one include.
+The startup, regulate, pump and stage decks share four measures of the
+stages, each kept in one include, and take the stage instances, their
+ports and their plates from lists that the deck sets, so that the decks of
+ccp (two stages) and ccp3 (three) use the same code.
 
 =================  ==========================================================
 Include            Figures
@@ -147,7 +212,25 @@ gate_drive.inc     drive_min_pct, the smallest gate drive of the main
                    switches over VDD in a pump that runs every cycle: the
                    high one of GA and GB over IN, OUT over the low one of HA
                    and HB
+mim.inc            mim_max_v, the largest voltage across any MIM of the
+                   stages (flying, gate-drive pair and replica capacitors)
+                   and across the node pairs of the list mims (divider
+                   compensation, output reservoir)
 =================  ==========================================================
+
+The whole-circuit measures sit in includes of their own as well:
+regulate.inc (mean output over whole skip periods, ripple, efficiency,
+duty), startup.inc (t90, READY, time the first stage's output spends below
+VDD), idle.inc (no-load current over whole skip periods), pump.inc
+(open-loop output, reverse charge, well charge, plate edges and crossings,
+supply) and code_means.inc (trim means). drive.inc and supply.inc hold the
+supplies, clock, reference and controller, and trim_codes.inc the trim
+stimulus. Each deck places its own top cell.
+
+ngspice finds a vector before a node of the same name, so v(half) read a
+counter of gate_drive.inc instead of ccp3's node HALF (ccp design failures,
+section 13). A shared include therefore names no vector after a node of
+either top cell.
 
 The swing is read over the whole half period after each edge, because at
 start-up a plate carries its whole flying capacitor and settles over some

@@ -21,9 +21,9 @@ if {$out eq "" || $design ni {ccp ccp3}} {
 
 # Axes and traces of each top cell
 set designs {
-    ccp  {prefix ""      nodes {VMID}   startup_x 10.5 startup_y {-0.2 4.8}
+    ccp  {prefix ""      nodes {VMID}   startup_x 7.5  startup_y {-0.2 4.8}
           load_y {3.8 4.2} load_y2 {0 70}}
-    ccp3 {prefix "ccp3_" nodes {V1 V2}  startup_x 8.0  startup_y {-0.2 5.8}
+    ccp3 {prefix "ccp3_" nodes {V1 V2}  startup_x 6.5  startup_y {-0.2 5.8}
           load_y {4.8 5.2} load_y2 {0 80}}
 }
 set shape [dict get $designs $design]

@@ -23,7 +23,7 @@ proc simulate {name} {
     puts $channel [join $body \n]
     close $channel
     set channel [open [file join $work .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset norefvalue"
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset norefvalue\nset sourcepath = ( $root )"
     close $channel
 
     set log [file join $work $name.log]

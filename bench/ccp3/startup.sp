@@ -33,12 +33,12 @@ CL VOUT VSSI 50p
 +     v(EN) v(READY)
 * Maximum step from a convergence run at ss_cold: 1 ns moved t90 by 14 ns,
 * the pair swing by 0.4 points and the junction bias by 2.7 mV against 0.5 ns
-.tran 1n 9u
+.tran 1n 7u
 
 .control
 run
 
-let run_stop = 9e-6
+let run_stop = 7e-6
 let v_regulating = 4.85
 set first = xtop.v1
 set stages = ( xtop.xs1 xtop.xs2 xtop.xs3 )
