@@ -436,3 +436,226 @@ in the plate driver gave 0.38 to 0.48 ns edges and 7.7 % reverse charge at
 tt. The half-width switches now hold 4.48 % at ff_hot against the 5 % goal.
 
 Efficiency at ff_hot is 39.4 %. The goal of 45 % is set at tt only.
+
+11. Three-stage mode, ccp3
+==========================
+
+ccp3 regulates 5.0 V for more gate overdrive, from the same supply, clock,
+reference, load and temperature range, with the pins of section 2. The top
+cell is ``ccp3_top`` (``netlist/ccp3_top.spice``). It chains three
+ccp_stage cells (VDD to V1, V1 to V2, V2 to VOUT), each with its own two
+plate drivers from the one clock generator, and reuses the comparator, the
+tap selector and the controller. Its own string, ccp3_divider (1306 fine
+units, 1.55 Mohm, 3.2 uA at 5.0 V), places the eight taps for 4.76 to
+5.32 V with code 3 at 5.0 V. The span stops at 5.32 V because the load
+switch's 5 V gate oxide is rated 5.5 V and sees the whole of VOUT at
+turn-on.
+
+The output reservoir, ccp3_cout, is two 125 pF capacitors in series from
+VOUT to VSS, cap_mim_m3_1 under cap_mim_m3_2 in one footprint (62.5 pF).
+The string holds their shared plate at half of VOUT (node HALF) for DC, so
+each sees at most 2.8 V, within the 5.0 V to which the kit's MIM model is
+valid. In regulation V2 settles near (VDD + 2 VOUT)/3, and no flying
+capacitor sees more than V2.
+
+The table below is from the sign-off run of commit bbfea4e
+(``signoff run signoff/ccp3.toml`` in CI on an 8-core machine), with the
+stage, plate drivers and clock generator extracted and the divider,
+comparator, reservoir and controller as schematics. Empty cells are
+corners at which CI does not run the bench. Efficiency is a goal at tt
+only, and is 35.6 % at ff_hot. The pump and model benches run
+open loop at a load per corner (iload_open: 112, 65 and 165 uA at tt,
+ss_cold and ff_hot) that holds VOUT near 5.3 V, because at 20 uA the
+output would near 7.5 V at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 11 11 11 15 8
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Mean output, code 3
+     - 20 uA, 50 pF
+     - 4.9940
+     - 4.9762
+     - 5.0111
+     - 4.85 to 5.15
+     - V
+   * - Mean output, 3 mismatch samples
+     - code 3
+     - 
+     - 4.9699 to 4.9850
+     - 5.0033 to 5.0226
+     - 4.85 to 5.15
+     - V
+   * - Ripple, peak to peak
+     - 20 uA
+     - 110
+     - 98
+     - 138
+     - at most 200
+     - mV
+   * - Highest output, code 7
+     - 20 uA
+     - 
+     - 
+     - 5.4112
+     - at most 5.45
+     - V
+   * - V2 in regulation
+     - code 3
+     - 3.931
+     - 3.857
+     - 3.954
+     - 
+     - V
+   * - Start-up, EN to 90 %
+     - 20 uA, from disabled
+     - 2.71
+     - 3.76
+     - 2.25
+     - at most 10
+     - us
+   * - EN to READY
+     - 20 uA
+     - 3.35
+     - 4.75
+     - 2.75
+     - 
+     - us
+   * - Efficiency
+     - 20 uA, code 3
+     - 44.8
+     - 49.1
+     - 35.6
+     - at least 40 at tt (goal)
+     - %
+   * - No-load supply current
+     - code 3
+     - 37.8
+     - 
+     - 
+     - at most 80 at tt
+     - uA
+   * - Share of cycles pumped
+     - 20 uA
+     - 18.1
+     - 23.3
+     - 13.6
+     - at most 90
+     - %
+   * - Largest MIM voltage
+     - in regulation
+     - 3.955
+     - 3.876
+     - 4.041
+     - at most 5.0
+     - V
+   * - Junction forward bias
+     - regulation
+     - 0.183
+     - 0.138
+     - 0.198
+     - at most 0.4
+     - V
+   * - Junction forward bias
+     - start-up
+     - 0.186
+     - 0.181
+     - 0.199
+     - at most 0.4
+     - V
+   * - Gate-oxide voltage
+     - start-up
+     - 4.12
+     - 3.90
+     - 4.46
+     - at most 5.5
+     - V
+   * - Gate-drive pair swing
+     - from the first edge
+     - 94.1
+     - 93.9
+     - 94.9
+     - at least 90
+     - %
+   * - V1 below VDD after EN
+     - start-up
+     - 0.98
+     - 1.01
+     - 0.86
+     - at most 1.5
+     - us
+   * - Open-loop output
+     - iload_open
+     - 
+     - 
+     - 5.313
+     - 5.1 to 5.45
+     - V
+   * - Reverse charge, worst switch
+     - open loop, iload_open
+     - 
+     - 
+     - 0.22
+     - at most 10 (goal 5)
+     - %
+   * - Gate-oxide voltage, junction voltage
+     - open loop, iload_open
+     - 
+     - 
+     - 4.35, 6.04
+     - at most 5.5, 10.5
+     - V
+   * - Plate crossing spread
+     - open loop
+     - 
+     - 
+     - 0.04
+     - at most 0.2
+     - ns
+   * - Model against transistors
+     - open loop, iload_open
+     - 0.42
+     - 0.14
+     - 0.68
+     - at most 3
+     - %
+
+The trim bench at tt gave the codes below (20 uA), and ``make
+model-records-ccp3`` gives the table over corners and supply in "ccp pump
+model", section 7: every code regulates at every corner and supply, and
+the output rises some 40 mV from a 1.62 to a 1.98 V supply.
+
+=====  =============  ============
+Code   Threshold (V)  Mean VOUT (V)
+=====  =============  ============
+0      4.706          4.7502
+1      4.793          4.8318
+2      4.882          4.9253
+3      4.959          4.9940
+4      5.055          5.0892
+5      5.138          5.1681
+6      5.224          5.2453
+7      5.313          5.3386
+=====  =============  ============
+
+Steps run from 68.8 to 95.2 mV against 80 +- 24 mV, and code 0 and code 7
+meet their 4.76 V and 5.32 V bounds by 9.8 and 18.6 mV.
+
+Figure 5 shows a start-up of ccp3 at tt with 20 uA: VOUT, V1, V2 and READY
+from EN, from ``make datasheet-ccp3`` at commit 01eb2b8 (9 us run,
+extracted core).
+
+.. image:: datasheet_ccp3_startup.png
+
+Figure 6 shows VOUT and efficiency of ccp3 against load at tt, from the
+model (lines) with the transistor points (extracted) at 10, 20 and 40 uA,
+from the same command.
+
+.. image:: datasheet_ccp3_load.png

@@ -312,3 +312,65 @@ the extracted core, and by what-if copies of the stage on the schematic
      - minor
      - The pairs take IN and OUT on pins of their own, ING and OUTG.
      - well_pct of the pump bench
+
+5. Cases of the three-stage mode
+================================
+
+These cases were found by a review of the plan for ccp3 before it was
+built. Each is covered by a row of ``signoff/ccp3.toml`` or by a run that
+CI makes, with the figures of the CI run of commit bbfea4e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R23
+     - At code 7 with ripple, the fast corner and mismatch the output
+       peaks near 5.46 V against the 5.5 V of the load switch's gate oxide,
+       which sees the whole of VOUT at turn-on. A reservoir on VDD would lift
+       VOUT 0.2 V on a 0.36 V supply step, which the skip loop cannot pull
+       down. The first code table was not consistent with 5.0 V at code 3.
+     - serious
+     - Codes span 4.76 to 5.32 V in about 80 mV steps with code 3 at 5.0 V
+       (ccp3_divider, 1306 fine units). ccp3_cout is a series pair to VSS,
+       cap_mim_m3_1 under cap_mim_m3_2, 125 pF each, with the shared plate
+       held by the string at half of VOUT.
+     - rows peak_code7 (5.411 V at ff_hot), mim_regulate (4.041 V at
+       ff_hot), trim_low, trim_high, trim_step_min, trim_step_max
+   * - R24
+     - ccp3 as first planned would add 29 transistor runs to ccp's 52 and
+       push CI past 25 minutes on 8 cores.
+     - serious
+     - ccp3 runs the reduced set: regulate at three corners, three
+       mismatch samples at ss_cold and ff_hot and code 7 at ff_hot,
+       startup at three corners, trim and idle at tt, pump at ff_hot,
+       model at three corners. The trim table over corners and supply
+       comes from the model (ccp pump model, section 7). The regulate,
+       startup, idle and trim decks of both top cells step at most 1 ns,
+       from convergence runs (ccp simulation settings, section 1), and
+       make test gives ccp five cores and ccp3 three (ccp design
+       failures, section 15).
+     - ``.ci/run`` prints wall and processor time by configuration: 24.4
+       min and 164.8 processor-minutes in the CI run
+   * - R27
+     - In regulation V2 sits near (VDD + 2 VOUT)/3, 3.9 to 4.3 V, not 3.3
+       to 3.9 V as first written.
+     - minor
+     - Text corrected. No flying capacitor sees more than V2.
+     - row mim_regulate; v2_mean of the regulate bench (3.86 to 3.95 V)
+   * - R28
+     - Open loop at 20 uA and ff_hot ccp3 would reach 7.5 V and V2 5.7 V,
+       so its reverse and model rows would be read outside the MIM model's
+       range and every rating.
+     - minor
+     - The pump and model benches of ccp3 run at a corner load
+       (iload_open: 112, 65 and 165 uA at tt, ss_cold and ff_hot) that
+       holds VOUT near 5.3 V. The device check of ccp holds every terminal
+       of every stage device (section 4), and ccp3 shares it.
+     - rows open_loop_level, reverse_charge, device_gate, device_junction
+       (pump bench at ff_hot), model_match at every corner

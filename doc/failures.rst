@@ -244,7 +244,8 @@ bench/junctions.inc". The widen and model commands run their decks in
 their own folders and make the deck's includes absolute, but pump.inc now
 includes the stage measures itself, and ngspice looks for a nested include
 beside the including file and in the working folder. Fix: the commands'
-.spiceinit sets sourcepath to the project's root, as the measure tests do.
+.spiceinit sets sourcepath to the project's root, and so do the measure
+tests.
 The widening run at ss_cold then gave -0.277 %, as before.
 
 15. CI over its time budget with ccp3 beside ccp
@@ -253,10 +254,13 @@ The widening run at ss_cold then gave -0.277 %, as before.
 The same CI run took 29.8 min on 8 cores and 210.8 processor-minutes
 against 25 min and 200. Both whole-circuit configurations ran with all
 eight cores each, so sixteen ngspice runs shared eight cores, and each ran
-slower per processor-second: the ccp startup deck at ss_cold took 515 s
-of wall time there against 203 s alone (8 us run, 201 s of processor
-time). Fix: make test gives ccp five cores and ccp3 three, about as their
-processor time, and each drawn cell one. The startup decks were also cut
+slower: the ccp startup deck at ss_cold took 515 s of wall time there
+(11 us run), and the 8 us run took 203 s alone, with 201 s of processor
+time. ccp alone used 128.3 processor-minutes, as much as the whole CI of
+9252e36 (128.0, with other runs beside it) at shorter steps. Fix: make
+test gives ccp five cores and ccp3 three, about as their processor time,
+and each drawn cell one. The startup decks were also cut
 to 8 us (ccp) and 7 us (ccp3), and report a t90 of 1000 us when they do
 not regulate, so that the shorter run cannot pass a pump that never
-starts.
+starts. The CI run of bbfea4e then took 24.4 min and 164.8
+processor-minutes (ccp 102.1, ccp3 59.1).

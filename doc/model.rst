@@ -3,8 +3,10 @@ ccp pump model
 =====================================
 
 ``model/ccp_pump.sv`` is a real-number SystemVerilog model of the analog
-part of the pump: both stages with their plate drivers and clock
-generator, the output reservoir, the divider and the comparator. It runs
+part of the pump: its stages with their plate drivers and clock
+generator, the output reservoir, the divider and the comparator. The
+parameter STAGES (``+stages=N``) sets two stages for ccp and three for
+ccp3 (section 7). It runs
 in Icarus Verilog (``iverilog -g2012``) and closes the loop through the
 controller RTL. Its parameters are fitted at each corner from block
 benches on the extracted stage, plate driver and clock generator, and the
@@ -20,9 +22,15 @@ Each stage delivers a packet
 
     q = C (VIN + A VDD - VOUT) - QREV
 
-and draws QIN more than that from its input. VMID holds no charge of its
-own, so the packet of stage 1 equals the input packet of stage 2, which
-fixes VMID at each packet. The packet of stage 2 then charges CTOTAL. The
+and draws QIN more than that from its input. The inner nodes hold no
+charge of their own, so every stage passes the packet q_N of the last
+stage plus the extra input charge of the stages after it,
+q_k = q_N + sum of QIN_j over j > k, and the chain of N stages gives
+
+    q_N = [VDD (1 + sum A_k) - VOUT - sum (QREV_k + sum_{j>k} QIN_j) / C_k] / sum 1/C_k
+
+which fixes every inner node (VMID is the output of stage 1) at each
+packet. The packet of the last stage then charges CTOTAL. The
 supply gives the input packet of stage 1, each stage's packet again
 through its plate drivers plus QBP, and QCLK to the clock generator. IIDLE
 flows whether or not the pump runs.
@@ -63,7 +71,8 @@ idd           output     supply current over the last clock period (A, real)
 
 Each parameter has a default and is replaced at run time by the plusarg
 of its name in lower case (``+c1=9.51e-12``). The model bench writes the
-plusargs of each corner into ``build/model/CORNER.args``. The defaults
+plusargs of each corner into ``build/model/CORNER.args`` (ccp3's into
+``build/model/ccp3/``), each led by ``+stages=N``. The defaults
 are the tt fit of the run below, so the logic bench, which passes no
 plusargs, models the present stage. The table gives the fits of the model bench in the sign-off run of
 commit e095a36 (``signoff run signoff/ccp.toml``), on the extracted stage,
@@ -247,3 +256,65 @@ VDD, and start-up is not a figure of the model. The tap time constant
 packet. VOFFSET is the systematic trip point of the schematic comparator,
 with no mismatch, found to within 1 mV. IIDLE holds the clock generator, both replica clocks
 and the comparator, and leaves out the controller.
+
+7. Three stages (ccp3)
+======================
+
+The command bench ``model`` of ``signoff/ccp3.toml`` (``scripts/model.tcl
+run ccp3``) fits three stages in ``bench/ccp3/model_stages.sp``, each
+between sources on the real clock path with its own two plate drivers. Its
+inputs sit at the open-loop levels of the corner's pump load (iload_open,
+which holds VOUT near 5.3 V), and its outputs drop 0.8, 1.4 and 2.0 times
+a stage's share of the loss below VIN + VDD. Deeper levels would put a
+stage's output below its input at ff_hot and turn its start-up clamp on.
+The same deck reads the ratios of ccp3_divider, the comparator's trip point
+and the capacitance of the series reservoir, whose mid-plate floats on
+1 Gohm over the ramp, because the string holds it only for DC.
+``bench/ccp3/model_open.sp`` runs the transistors open loop at iload_open
+for 9 us (the output settles with a time constant of some 2.3 us at tt),
+and the model runs at the same load. The decks share their measures with
+ccp's through ``bench/model_*.inc``.
+
+Stages 1 and 3 take the same phase and sit in wells of their own, so their
+fits are the same to the printed digits. ``make model-records-ccp3`` writes
+the load, trim and step records of ccp3 into ``build/model/ccp3``. The
+table below is its trim record at commit 01eb2b8, at 20 uA: codes 0, 3
+and 7 at every corner and supply, and the share of cycles pumped at code 7.
+Every code of every corner and supply regulates (at most 38 % of cycles
+pumped).
+
+=========  =======  ========  ========  ========  ============
+Corner     VDD (V)  Code 0 V  Code 3 V  Code 7 V  Code 7 duty
+=========  =======  ========  ========  ========  ============
+tt         1.62     4.7385    4.9792    5.3341    32 %
+tt         1.80     4.7579    5.0002    5.3427    20 %
+tt         1.98     4.7785    5.0183    5.3636    15 %
+ss_cold    1.62     4.7347    4.9835    5.3337    38 %
+ss_cold    1.80     4.7500    4.9943    5.3375    23 %
+ss_cold    1.98     4.7697    5.0104    5.3546    17 %
+ff_hot     1.62     4.7372    4.9815    5.3320    30 %
+ff_hot     1.80     4.7534    5.0012    5.3421    19 %
+ff_hot     1.98     4.7720    5.0171    5.3617    14 %
+=========  =======  ========  ========  ========  ============
+
+The output rises by some 40 mV from a 1.62 V to a 1.98 V supply at every
+code, as the packets, and with them the share of the ripple above the
+threshold, grow with the supply. The model's code 0 at tt (4.758 V) lies
+8 mV above the transistors' trim bench in the CI run of bbfea4e
+(4.750 V), and its code 7 (5.343 V) 4 mV above (5.339 V).
+
+The table below gives the fits and the match of the model bench in the CI
+run of commit bbfea4e, on the extracted stage, plate driver and clock
+generator. Every corner meets the 3 % of ccp3's model_match.
+
+=========  ==========  ======  ======  =======  =======  ========  ==========  =========
+Corner     iload_open  A1, A3  A2      C1 (pF)  C2 (pF)  VOUT mod  VOUT trans  Error %
+=========  ==========  ======  ======  =======  =======  ========  ==========  =========
+tt         112 uA      1.0132  1.0131  8.792    8.812    5.3262 V  5.3041 V    0.42
+ss_cold    65 uA       1.0077  1.0076  7.685    7.714    5.2030 V  5.1958 V    0.14
+ff_hot     165 uA      1.0232  1.0231  9.326    9.342    5.3759 V  5.3396 V    0.68
+=========  ==========  ======  ======  =======  =======  ========  ==========  =========
+
+The largest departure of a stage's packets from its line is 0.40 to
+0.46 %. The fits differ from ccp's (section 3), whose levels lie nearer
+the open loop at 20 uA; the cause was not studied further.

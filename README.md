@@ -12,7 +12,9 @@ their gates from two small unloaded pairs on the stage's own plates, so they
 have nearly a full VDD of gate drive from the first plate edge. Each stage
 holds its n-well at IN + VDD and its isolated p-well at OUT - VDD, from two
 small replica doublers that run with the clock, and a substrate clamp holds
-its output near IN minus a threshold at start-up.
+its output near IN minus a threshold at start-up. A second top cell, ccp3,
+chains three of the same stages and regulates 5.0 V for more gate
+overdrive, with a divider of its own and a series output reservoir.
 
 ## 1. Block diagram
 
@@ -76,9 +78,10 @@ corners, the trim table at each corner, the timing of EN, TRIM and READY, and th
 
 ## 3. Results
 
-The table below is the `spec/table.md` of `signoff run signoff/ccp.toml` at commit e095a36 on
-this machine (8 cores); CI on a clean clone runs the same benches on the same circuit. "With the
-core extracted" means that the stages, plate drivers and clock generator ran as extracted layout
+The tables below are the `spec/table.md` of `signoff run signoff/ccp.toml` and
+`signoff run signoff/ccp3.toml` in the CI run of commit bbfea4e on a clean clone on this
+machine (8 cores), which took 24.4 min and 164.8 processor-minutes. "With the core
+extracted" means that the stages, plate drivers and clock generator ran as extracted layout
 (capacitance only), while the divider, comparator, output capacitor and controller (mapped to
 kit cells) ran as schematics. Block rows of the comparator, divider and controller are from their
 schematics, the model rows from the real-number model fitted at each corner on the extracted
@@ -87,44 +90,47 @@ command itself prints "on the schematic" for every simulated row, because it lab
 its undrawn blocks. Open rows are listed with their figures in `signoff/pending`, and the
 datasheet, `doc/datasheet.rst`, gives every figure by corner.
 
+ccp (`ccp_top`, 4.0 V), against the locked limits: SIGNOFF OPEN, with the fastest plate edge
+the one row missed.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0007 | V | tt | 4.0007 | 4.0007 | met with the core extracted |
-| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0292 | V | ff_hot | 3.9946 | 4.0292 | met with the core extracted |
-| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.14264 | V | ff_hot | 0.084205 | 0.14264 | met with the core extracted |
-| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0432 | V | ff_hot sample 7 | 3.9816 | 4.0432 | met with the core extracted |
-| Time from enable to 90% of the final output at 20 uA | at most 10 | 2.7186 | us | ss_cold | 1.5018 | 2.7186 | met with the core extracted |
-| Supply current in regulation with no load | at most 80 | 30.882 | uA | tt | 30.882 | 30.882 | met with the core extracted |
-| Output at code 0, low end of the trim span | at most 3.7 | 3.6901 | V | tt | 3.6901 | 3.6901 | met with the core extracted |
-| Output at code 7, high end of the trim span | at least 4.4 | 4.4114 | V | tt | 4.4114 | 4.4114 | met with the core extracted |
-| Smallest step between adjacent codes | at least 0.07 | 0.093032 | V | tt | 0.093032 | 0.093032 | met with the core extracted |
-| Largest step between adjacent codes | at most 0.13 | 0.11292 | V | tt | 0.11292 | 0.11292 | met with the core extracted |
+| Regulated output at 20 uA into 50 pF, default code, typical | at least 3.88, at most 4.12 | 4.0008 | V | tt | 4.0008 | 4.0008 | met with the core extracted |
+| Regulated output at 20 uA into 50 pF, default code | at least 3.88, at most 4.12 | 4.0293 | V | ff_hot | 3.9947 | 4.0293 | met with the core extracted |
+| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.1425 | V | ff_hot | 0.084224 | 0.1425 | met with the core extracted |
+| Mean output at the default code before trim, every mismatch sample | at least 3.88, at most 4.12 | 4.0433 | V | ff_hot sample 7 | 3.9817 | 4.0433 | met with the core extracted |
+| Time from enable to 90% of the final output at 20 uA | at most 10 | 2.7176 | us | ss_cold | 1.5014 | 2.7176 | met with the core extracted |
+| Supply current in regulation with no load | at most 80 | 30.887 | uA | tt | 30.887 | 30.887 | met with the core extracted |
+| Output at code 0, low end of the trim span | at most 3.7 | 3.6903 | V | tt | 3.6903 | 3.6903 | met with the core extracted |
+| Output at code 7, high end of the trim span | at least 4.4 | 4.4115 | V | tt | 4.4115 | 4.4115 | met with the core extracted |
+| Smallest step between adjacent codes | at least 0.07 | 0.093018 | V | tt | 0.093018 | 0.093018 | met with the core extracted |
+| Largest step between adjacent codes | at most 0.13 | 0.1129 | V | tt | 0.1129 | 0.1129 | met with the core extracted |
 | Largest reverse over forward charge of any switch, open loop at 20 uA | at most 10 | 4.4779 | % | ff_hot | 3.421 | 4.4779 | met with the core extracted |
 | Reverse over forward charge, stretch goal | at most 5 | 4.4779 | % | ff_hot | 3.421 | 4.4779 | met with the core extracted (stretch) |
 | Open-loop output drop at 20 uA with every switch twice as wide | at most 2 | -0.27681 | % | ss_cold | -0.27681 | -0.27681 | met with the core extracted |
-| Power efficiency in regulation at 20 uA | at least 45 | 46.758 | % | tt | 46.758 | 46.758 | met with the core extracted (stretch) |
+| Power efficiency in regulation at 20 uA | at least 45 | 46.79 | % | tt | 46.79 | 46.79 | met with the core extracted (stretch) |
 | Model against transistors, open-loop output at 20 uA | at most 3 | 0.1881 | % | ff_hot | 0.0391 | 0.1881 | met (model against the extracted core) |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and model; reset test also on mapped cells) |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and model; reset test also on mapped cells) |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met (routed by the OpenROAD flow) |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 9.426 | ns | tt | 9.426 | 9.426 | met (routed by the OpenROAD flow) |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1491 | ns | tt | 0.1491 | 0.1491 | met (routed by the OpenROAD flow) |
-| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.14666 | V | tt | 0.13374 | 0.14666 | met with the core extracted |
-| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 0.21299 | V | ss_cold | 0.14656 | 0.21299 | met with the core extracted |
+| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.14575 | V | tt | 0.13407 | 0.14575 | met with the core extracted |
+| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 0.21148 | V | ss_cold | 0.14801 | 0.21148 | met with the core extracted |
 | Largest forward bias of any stage junction, open loop at 20 uA | at most 0.4 | 0.24588 | V | ff_hot | 0.1808 | 0.24588 | met with the core extracted |
 | Spread of the four bottom-plate crossings at a phase change | at most 0.2 | 0.14 | ns | ss_cold | 0.04 | 0.14 | met with the core extracted |
 | Largest gate-oxide voltage of a stage MOS, open loop | at most 5.5 | 3.884 | V | ff_hot | 3.1247 | 3.884 | met with the core extracted |
-| Largest gate-oxide voltage of a stage MOS from enable to regulation | at most 5.5 | 4.4873 | V | ff_hot | 3.6934 | 4.4873 | met with the core extracted |
+| Largest gate-oxide voltage of a stage MOS from enable to regulation | at most 5.5 | 4.4872 | V | ff_hot | 3.6938 | 4.4872 | met with the core extracted |
 | Largest drain, source or well junction voltage of a stage MOS, open loop | at most 10.5 | 5.7078 | V | ff_hot | 4.5906 | 5.7078 | met with the core extracted |
-| Smallest plate-edge swing of the gate-drive pairs over their plates' swing, from the first plate edge | at least 90 | 94.301 | % | ss_cold | 94.301 | 94.778 | met with the core extracted |
+| Smallest plate-edge swing of the gate-drive pairs over their plates' swing, from the first plate edge | at least 90 | 94.296 | % | tt | 94.296 | 94.812 | met with the core extracted |
 | Smallest gate drive of the main switches over VDD, open loop at 20 uA | at least 90 | 94.232 | % | ss_cold | 94.232 | 94.961 | met with the core extracted |
-| Time VMID spends below VDD after enable | at most 1 | 0.90554 | us | ss_cold | 0.62035 | 0.90554 | met with the core extracted |
+| Time VMID spends below VDD after enable | at most 1 | 0.90482 | us | ss_cold | 0.61965 | 0.90482 | met with the core extracted |
 | Time constant from VOUT to TAP, worst code | at most 30 | 3.999 | ns | ss_cold | 2.4636 | 3.999 | met on the schematic |
-| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 28.506 | % | ss_cold | 11.087 | 28.506 | met with the core extracted |
-| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.287 | % | ss_cold | 6.6521 | 33.287 | met with the core extracted |
+| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 28.485 | % | ss_cold | 11.092 | 28.485 | met with the core extracted |
+| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 27.525 | % | ss_cold | 13.308 | 27.525 | met with the core extracted |
 | Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.85 | ns | tt | 110.85 | 110.85 | met with the core extracted |
 | Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9976 | V | tt | 3.9976 | 3.9976 | met with the core extracted |
-| Supply current in regulation with no load, every corner | at most 80 | 46.442 | uA | ff_hot | 27.102 | 46.442 | met with the core extracted |
+| Supply current in regulation with no load, every corner | at most 80 | 46.441 | uA | ff_hot | 27.085 | 46.441 | met with the core extracted |
 | Largest reverse over forward charge of any switch, mismatch samples | at most 10 | 4.6631 | % | ff_hot sample 1 | 4.0146 | 4.6631 | met with the core extracted |
 | Spread of the four bottom-plate crossings, mismatch samples | at most 0.2 | 0.04 | ns | ff_hot sample 2 | 0.03 | 0.04 | met with the core extracted |
 | Smallest step between adjacent codes, model in closed loop at 20 uA | at least 0.07 | 0.094435 | V | ff_hot | 0.094435 | 0.095671 | met (model fitted on the extracted core) |
@@ -133,6 +139,42 @@ datasheet, `doc/datasheet.rst`, gives every figure by corner.
 | Slowest 10-90% bottom-plate edge | at most 1 | 0.25165 | ns | ss_cold | 0.22584 | 0.25165 | met with the core extracted |
 | Clock to CMP with TAP 2 mV from VREF | at most 10 | 2.2603 | ns | ss_cold | 0.44463 | 2.2603 | met on the schematic |
 | Failed checks of the controller's transistor-level deck | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (mapped cells) |
+
+ccp3 (`ccp3_top`, 5.0 V), against the project's own rows in `signoff/ccp3.toml`: SIGNOFF
+PASS, with its planted fault (the third stage's plate drivers on one phase) caught by the
+regulation row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Regulated output at 20 uA into 50 pF, code 3 | at least 4.85, at most 5.15 | 4.9762 | V | ss_cold | 4.9762 | 5.0111 | met with the core extracted |
+| Mean output at code 3 before trim, every mismatch sample | at least 4.85, at most 5.15 | 4.9699 | V | ss_cold sample 1 | 4.9699 | 5.0226 | met with the core extracted |
+| Output ripple at 20 uA into 50 pF, peak to peak | at most 0.2 | 0.13754 | V | ff_hot | 0.097774 | 0.13754 | met with the core extracted |
+| Highest output at code 7, 20 uA into 50 pF | at most 5.45 | 5.4112 | V | ff_hot code=7 | 5.4112 | 5.4112 | met with the core extracted |
+| Enable to 90% of the final output at 20 uA, from the disabled state | at most 10 | 3.7557 | us | ss_cold | 2.2545 | 3.7557 | met with the core extracted |
+| Supply current in regulation with no load | at most 80 | 37.829 | uA | tt | 37.829 | 37.829 | met with the core extracted |
+| Output power over supply power at 20 uA, code 3 | at least 40 | 44.804 | % | tt | 44.804 | 44.804 | met with the core extracted (stretch) |
+| Mean output at code 0 | at most 4.76 | 4.7502 | V | tt | 4.7502 | 4.7502 | met with the core extracted |
+| Mean output at code 7 | at least 5.32 | 5.3386 | V | tt | 5.3386 | 5.3386 | met with the core extracted |
+| Smallest step between adjacent codes, which also makes the codes monotonic | at least 0.056 | 0.068769 | V | tt | 0.068769 | 0.068769 | met with the core extracted |
+| Largest step between adjacent codes | at most 0.104 | 0.095185 | V | tt | 0.095185 | 0.095185 | met with the core extracted |
+| Open-loop output at the pump bench's load | at least 5.1, at most 5.45 | 5.3128 | V | ff_hot | 5.3128 | 5.3128 | met with the core extracted |
+| Largest reverse over forward charge of any switch, open loop near 5.3 V | at most 10 | 0.22375 | % | ff_hot | 0.22375 | 0.22375 | met with the core extracted |
+| Largest reverse over forward charge of any switch, stretch | at most 5 | 0.22375 | % | ff_hot | 0.22375 | 0.22375 | met with the core extracted (stretch) |
+| Model open-loop output against the transistors, at the pump bench's load | at most 3 | 0.679 | % | ff_hot | 0.1383 | 0.679 | met (model against the extracted core) |
+| Smallest step between adjacent codes, model in closed loop at 20 uA | at least 0.056 | 0.072234 | V | tt | 0.072234 | 0.075906 | met (model fitted on the extracted core) |
+| Largest step between adjacent codes, model in closed loop at 20 uA | at most 0.104 | 0.095723 | V | ss_cold | 0.091985 | 0.095723 | met (model fitted on the extracted core) |
+| Largest voltage across any MIM capacitor in regulation | at most 5 | 4.0413 | V | ff_hot | 3.8763 | 4.0413 | met with the core extracted |
+| Largest forward bias of any stage junction in regulation | at most 0.4 | 0.19808 | V | ff_hot | 0.13835 | 0.19808 | met with the core extracted |
+| Largest forward bias of any stage junction from enable to regulation | at most 0.4 | 0.19874 | V | ff_hot | 0.18109 | 0.19874 | met with the core extracted |
+| Largest forward bias of any stage junction, open loop | at most 0.4 | 0.14929 | V | ff_hot | 0.14929 | 0.14929 | met with the core extracted |
+| Largest gate-oxide voltage of a stage MOS from enable to regulation | at most 5.5 | 4.4571 | V | ff_hot | 3.8969 | 4.4571 | met with the core extracted |
+| Largest gate-oxide voltage of a stage MOS, open loop | at most 5.5 | 4.3475 | V | ff_hot | 4.3475 | 4.3475 | met with the core extracted |
+| Largest drain, source or well junction voltage of a stage MOS, open loop | at most 10.5 | 6.037 | V | ff_hot | 6.037 | 6.037 | met with the core extracted |
+| Share of clock cycles pumped in regulation at 20 uA | at most 90 | 23.33 | % | ss_cold | 13.615 | 23.33 | met with the core extracted |
+| Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.275 | % | ss_cold | 7.3777 | 33.275 | met with the core extracted |
+| Smallest plate-edge swing of the gate-drive pairs over their plates' swing, from the first plate edge | at least 90 | 93.899 | % | ss_cold | 93.899 | 94.89 | met with the core extracted |
+| Time V1 spends below VDD after enable | at most 1.5 | 1.0149 | us | ss_cold | 0.86253 | 1.0149 | met with the core extracted |
+| Spread of the six bottom-plate crossings at a phase change | at most 0.2 | 0.04 | ns | ff_hot | 0.04 | 0.04 | met with the core extracted |
 
 ## 4. Layout
 
