@@ -12,17 +12,12 @@ let vo = v(VOUT) - v(VSSI)
 * output has drooped below the threshold, which at no load is within 8 mV of
 * the threshold every time, so the output holds the same charge at both ends.
 let pump = v(xtop.pump_en) - v(VSSI)
-let burst_start = window_start
-let burst_stop = window_stop
-meas tran burst_start when pump={vdd/2} rise=1 from=0.3u
-meas tran burst_stop when pump={vdd/2} rise=last from=0.3u
-if burst_stop - burst_start < 0.5e-6
-  let burst_start = window_start
-  let burst_stop = window_stop
-end
+let burst_from = 0.3e-6
+let fixed_start = window_start
+let fixed_stop = window_stop
+.include bench/bursts.inc
 meas tran vo_start find vo at=$&burst_start
 meas tran vo_stop find vo at=$&burst_stop
-let bursts_us = 1e6*(burst_stop - burst_start)
 meas tran isup avg i(VSUP) from=$&burst_start to=$&burst_stop
 let iq_ua = -1e6*isup
 meas tran vout_idle avg vo from=$&burst_start to=$&burst_stop

@@ -83,34 +83,27 @@ foreach plate $rising $falling
 end
 
 * Spread of the plate crossings at each phase change: at the first the
-* plates of rising go up and those of falling down, at the second the
-* other way round
+* plates of rising go up and those of falling down, at the second the other
+* way round. A plate that goes down is read inverted about the rail, so that
+* every plate is found on a rising crossing of half the rail.
+let rising_count = $#rising
 let crossing = 0
 foreach edge 1 2
-  set up = rise
-  set down = fall
-  if $edge = 2
-    set up = fall
-    set down = rise
-  end
   let first_cross = 1
   let last_cross = 0
-  foreach plate $rising
-    let pv = v($plate) - v(VSSI)
-    let tc = -1
-    meas tran tc when pv=$&v50 $up=1 from=$&window_start
-    if tc <= 0
-      let missing = missing + 1
+  let index = 0
+  foreach plate $rising $falling
+    let index = index + 1
+    let goes_up = index <= rising_count
+    if $edge = 2
+      let goes_up = 1 - goes_up
     end
-    compose times values $&tc $&first_cross
-    let first_cross = vecmin(times)
-    compose times values $&tc $&last_cross
-    let last_cross = vecmax(times)
-  end
-  foreach plate $falling
     let pv = v($plate) - v(VSSI)
+    if goes_up = 0
+      let pv = vrail - pv
+    end
     let tc = -1
-    meas tran tc when pv=$&v50 $down=1 from=$&window_start
+    meas tran tc when pv=$&v50 rise=1 from=$&window_start
     if tc <= 0
       let missing = missing + 1
     end

@@ -14,16 +14,10 @@ let rail = v(VDD) - v(VSSI)
 * capacitors hold the same charge at both ends. Over a fixed window that
 * charge moves the efficiency by several points. A pump that never skips has
 * no burst edges, and the fixed window stands.
+let burst_from = window_start
+let fixed_start = window_start
 let fixed_stop = window_stop - 10e-9
-let burst_start = window_start
-let burst_stop = fixed_stop
-meas tran burst_start when pump={vdd/2} rise=1 from=$&window_start
-meas tran burst_stop when pump={vdd/2} rise=last from=$&window_start
-if burst_stop - burst_start < 0.5e-6
-  let burst_start = window_start
-  let burst_stop = fixed_stop
-end
-let bursts_us = 1e6*(burst_stop - burst_start)
+.include bench/bursts.inc
 meas tran vout_mean avg vo from=$&burst_start to=$&burst_stop
 
 * Efficiency against everything the IP draws from the board supply. The
