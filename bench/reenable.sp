@@ -21,7 +21,9 @@ CL VOUT VSSI 50p
 +   v(xtop.xs1.pw)=1.05 v(xtop.xs1.nw)={2*vdd}
 +   v(xtop.xs2.pw)={4.0-vdd} v(xtop.xs2.nw)={2*vdd+1.05}
 .save v(VOUT) v(VSSI) v(VSUP) v(VDD) v(EN) v(xtop.pump_en) i(VSUP)
-.tran 0.5n 7.5u
+* Maximum step from a convergence run at tt: 1 ns moved reenable_delay_ns by
+* 0.004 ns and vout_after by 0.2 mV against 0.5 ns
+.tran 1n 7.5u
 
 .control
 run

@@ -263,4 +263,7 @@ and each drawn cell one. The startup decks were also cut
 to 8 us (ccp) and 7 us (ccp3), and report a t90 of 1000 us when they do
 not regulate, so that the shorter run cannot pass a pump that never
 starts. The CI run of bbfea4e then took 24.4 min and 164.8
-processor-minutes (ccp 102.1, ccp3 59.1).
+processor-minutes (ccp 102.1, ccp3 59.1). The CI run of 84727ac, with the
+same figures, took 25.0 min and 170.9 processor-minutes, so the reenable
+deck, which ccp also reruns for a planted fault at the end of its run,
+now steps at most 1 ns as well, from a convergence run.

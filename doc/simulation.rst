@@ -56,8 +56,9 @@ runs of the 0.5 ns decks for ccp3, whose regulate and startup runs had the
 first divider string, 1244 units). Their means run over whole skip
 periods (section 2), and the step control of the Gear method still takes
 short steps through every plate edge. The wall times were taken on a
-loaded machine and show the ratio only. The reenable deck, which runs once,
-keeps 0.5 ns.
+loaded machine and show the ratio only. The reenable deck followed later,
+against the CI run of bbfea4e, because CI on 8 cores ended at 25.0 min
+with it at 0.5 ns (its spec run and the planted fault that reruns it).
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +105,10 @@ keeps 0.5 ns.
    * - ccp3 model_open
      - tt
      - vout_open 5.30342 and 5.30410 V (0.2 ns against 1 ns)
+   * - reenable
+     - tt
+     - reenable_delay_ns 110.846 and 110.850, vout_after 3.99759 and
+       3.99781 V; 204 s in CI and 174 s alone
 
 The convergence runs of the idle and reenable decks above were made on
 copies of the decks; the committed idle, reenable and trim decks kept a
