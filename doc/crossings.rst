@@ -78,19 +78,40 @@ they have not been run on the 9.75 pF driver.
 4. Comparator and divider
 =========================
 
-The comparator bench made all six decisions at 2 mV overdrive in each of
-these cases: ss at 125 C, ff at -40 C, sf and fs at -40 C, ff at 1.62 V and
-125 C, ss_cold with low resistors, ff_hot with high resistors, and tt at
-1.62 V and at 1.98 V. The slowest decision was 3.13 ns (ss_cold with low
-resistors). The divider bench was run in the same cases, and its figures
-stayed near those at the three corners, where the tap time constant is
-2.4 to 3.9 ns.
-These runs were made on the present comparator and on the divider before its
-string was built of long units.
+The second command of ``make crossings`` runs the comparator and divider
+benches on their extracted layouts at nine cases. The table gives that run
+on the drawn blocks of the working tree that became commit {COMMIT}. The
+comparator made all six decisions at 2 mV overdrive in every case, and the
+code 3 threshold of the divider stayed within 3.9728 to 3.9783 V, inside the
+3.967 to 3.987 V of its row.
+
+==========================  ==========  ======  ========  =====  ==========  ========
+Case                        Decide ns   Offset  Kickback  Iq uA  Code 3 (V)  Tap tau
+                                        mV      mV                           ns
+==========================  ==========  ======  ========  =====  ==========  ========
+ss, 1.62 V, 125 C           2.63        -0.02   6.06      5.89   3.9768      3.62
+ff, 1.98 V, -40 C           0.96        -0.17   10.15     6.15   3.9746      4.01
+ff, 1.62 V, 125 C           1.54        -0.21   9.20      5.18   3.9783      3.97
+sf, 1.8 V, -40 C            2.18        0.18    5.32      5.92   3.9740      7.39
+fs, 1.8 V, -40 C            1.47        -0.12   7.16      5.74   3.9741      3.77
+ss_cold, low resistors      7.50        0.17    2.92      5.52   3.9728      4.63
+ff_hot, high resistors      1.08        -0.22   12.81     6.92   3.9782      3.93
+tt, 1.62 V                  2.28        -0.01   5.67      5.12   3.9753      3.81
+tt, 1.98 V                  1.23        0.00    9.14      6.90   3.9754      3.74
+==========================  ==========  ======  ========  =====  ==========  ========
+
+The slowest decision, 7.50 ns at ss_cold with low resistors, stays inside the
+10 ns of the decision row, and the longest tap time constant, 7.39 ns at sf
+and -40 C, inside its 30 ns. The kickback on TAP is read through the 250 kohm
+source of the comparator bench. Earlier runs on the comparator schematic
+and on the divider before its string was built of long units gave a
+slowest decision of 3.13 ns.
 
 5. Not run
 ==========
 
 The trim and idle benches have not been run at the crossings, and the pump
 and clock path benches have not been run there on the present stage and
-drivers.
+drivers. The whole-circuit table of section 1 predates the drawn divider,
+comparator and reservoir, and has not been rerun on them. The ccp3 divider
+has not been run at the crossings.

@@ -50,7 +50,7 @@ of the table in section 3.
       │P1   │P2           │
     ccp_clkbuf x 4 (one per flying capacitor)
       │     │             │
-    VDD ─► ccp_stage ─ VMID ─► ccp_stage ─► VOUT ── ccp_cout 62.5 pF
+    VDD ─► ccp_stage ─ VMID ─► ccp_stage ─► VOUT ── ccp_cout 65 pF
            (well rails)         (well rails)
 
 2. Pins
@@ -363,27 +363,53 @@ ff_hot      46.4          99.0                         9.61
 8. Layout
 =========
 
-The stage, plate driver and clock generator are drawn by Magic Tcl scripts
-from the kit's device generators (``layout/``), with zero DRC errors in the
-KLayout deck and in Magic's full rules and an LVS match, each from
-``signoff run`` on its own configuration. The stage is drawn once and
-placed twice, with its gate-drive pairs beside the switches. The divider,
-comparator, output capacitor and top level are not drawn yet. The
+Every analog block is drawn by a Magic Tcl script from the kit's device
+generators (``layout/``), with zero DRC errors in the KLayout deck and in
+Magic's full rules and an LVS match, each from ``signoff run`` on its own
+configuration. The stage is drawn once and placed twice (three times in
+ccp3), with its gate-drive pairs beside the switches. The divider string is
+one row of 1 um wide res_high_po units with a dummy at each end and the tap
+selector under its taps. The comparator's input pair is a common-centroid
+row (D A B B A D), and its StrongARM latch is mirrored about its axis. The
+reservoirs are arrays of the flying capacitors' 28.4 um MIM unit, and
+ccp3's stacks a cap_mim_m3_2 unit over each cap_mim_m3_1 unit with the
+shared plate brought out as MID. The top level is not drawn yet. The
 controller is placed and routed by the OpenROAD flow ("ccp_ctrl logic
 flow") on a 50 x 50 um die, 543 um2 of cells, with no routing violation
 and 9.43 ns of setup and 0.149 ns of hold slack over its slow and fast
 corners (flow of the sign-off run of commit e095a36).
 
-===========  ==================  ==============
-Cell         Size (um)           Area (um2)
-===========  ==================  ==============
-ccp_clkgen   9.00 x 28.25        254
-ccp_clkbuf   9.00 x 16.30        147
-ccp_stage    149.5 x 215.4       32,201
-===========  ==================  ==============
+The table gives the size of each drawn cell.
+
+==============  ==================  ==============
+Cell            Size (um)           Area (um2)
+==============  ==================  ==============
+ccp_clkgen      9.00 x 28.25        254
+ccp_clkbuf      9.00 x 16.30        147
+ccp_stage       149.5 x 215.4       32,201
+ccp_tapsel      88.0 x 15.0         1,320
+ccp_divider     222.0 x 66.4        14,743
+ccp3_divider    260.5 x 69.9        18,210
+ccp_comparator  82.7 x 33.45        2,766
+ccp_cout        158.3 x 264.4       41,844
+ccp3_cout       236.0 x 365.8       86,329
+==============  ==================  ==============
+
+The blocks of ccp add up to 0.125 mm2 (two stages, four plate drivers,
+the clock generator, divider, comparator and reservoir), and those of ccp3
+to 0.205 mm2, before the controller and the routes between blocks.
 
 .. image:: layout_ccp_stage.png
    :width: 45 %
+
+.. image:: layout_ccp_cout.png
+   :width: 30 %
+
+.. image:: layout_ccp_divider.png
+   :width: 60 %
+
+.. image:: layout_ccp_comparator.png
+   :width: 50 %
 
 .. image:: layout_ccp_clkbuf.png
    :width: 20 %

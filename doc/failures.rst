@@ -267,3 +267,36 @@ processor-minutes (ccp 102.1, ccp3 59.1). The CI run of 84727ac, with the
 same figures, took 25.0 min and 170.9 processor-minutes, so the reenable
 deck, which ccp also reruns for a planted fault at the end of its run,
 now steps at most 1 ns as well, from a convergence run.
+
+16. The drawn comparator missed its decisions at 2 mV
+-----------------------------------------------------
+
+The first clean draw of ccp_comparator ran its clock track beside only one
+of the two cross-coupling tracks of the StrongARM latch. The coupling kicked
+that latch node by about 1.8 mV at TAP, so at tt and ff_hot CMP never went
+low with TAP 2 mV above VREF and the decision row was not measured. Fix:
+both cross-coupling tracks run between VSS shield tracks, with the clock
+outside them. sa_a and sa_b then load at 8.78 and 8.79 fF, sa_da and sa_db
+at 4.49 fF each, and the comparator bench on the extracted cell makes all
+six decisions at every corner (5.6 ns at ss_cold).
+
+17. The stacked reservoir shorted its mid-plate
+-----------------------------------------------
+
+In ccp3_cout a cap_mim_m3_2 unit sits exactly over each cap_mim_m3_1 unit.
+The generator's lower unit brings its bottom plate up to a metal 4 contact
+beside the capacitor, which lies 1.16 um from the upper capacitor (Magic's
+cap2m.11 asks for 1.34 um) and under the upper unit's metal 4 plate, which
+is MID, so MID would have been shorted to VSS. Fix: the layout script
+erases that contact and its metal 3 from the lower unit, and reaches VSS
+through the metal 3 strap of each column.
+
+18. A tap-switch fault in the schematic no longer reached the pump
+------------------------------------------------------------------
+
+With the divider drawn, the whole-circuit benches simulate the extracted
+divider, which holds the tap selector as drawn. The planted fault that
+wires the code 5 switch to tap 4 changed only netlist/ccp_tapsel.spice, so
+it would have moved no figure. Fix: the fault now makes the same slip in
+the schematic and in the layout, as a copied slice would, so LVS still
+matches and the model's trim row must catch it.

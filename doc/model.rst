@@ -252,9 +252,9 @@ lower output, where the real stage delivers less than the line, so the
 model's ripple and mean output run high. The start-up clamp is not
 modelled, so VMID and VOUT start from zero rather than a threshold below
 VDD, and start-up is not a figure of the model. The tap time constant
-(under 4 ns) is left out, because TAP is sampled 50 ns after the last
-packet. VOFFSET is the systematic trip point of the schematic comparator,
-with no mismatch, found to within 1 mV. IIDLE holds the clock generator, both replica clocks
+(under 8 ns at every corner and crossing) is left out, because TAP is
+sampled 50 ns after the last packet. VOFFSET is the systematic trip point
+of the extracted comparator, with no mismatch, found to within 1 mV. IIDLE holds the clock generator, both replica clocks
 and the comparator, and leaves out the controller.
 
 7. Three stages (ccp3)

@@ -14,16 +14,6 @@
 
 source [file join [file dirname [info script]] common draw.tcl]
 
-# Well tap strip along x, contacts on li and metal 1
-proc tap {kind x1 x2 y} {
-    lassign [dict get {p {psc psd} n {nsc nsd}} $kind] contact diffusion
-    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
-    rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.125}] [expr {$x2 + 0.12}] [expr {$y + 0.125}]
-    box [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
-    sky130::mcon_draw
-}
-
 # ------------------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------------------

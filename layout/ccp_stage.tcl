@@ -49,16 +49,6 @@ set pair_cap_h    19.4
 
 source [file join [file dirname [info script]] common draw.tcl]
 
-# met1 vertical into a met2 track: met1 is widened along y, met2 along x
-proc track_via1 {x y} {
-    centred $x $y 0.26 0.26
-    paint via1
-    centred $x $y 0.26 0.36
-    paint m1
-    centred $x $y 0.36 0.26
-    paint m2
-}
-
 # A cut of the given size with both metals around it, wider by the margin
 proc stacked_cut {cut below above margin x y width height} {
     centred $x $y $width $height

@@ -25,3 +25,10 @@ pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# The dividers draw their string from the schematic and place the tap selector's GDS
+build/layout/ccp_divider.gds: layout/common/divider.tcl netlist/ccp_divider.spice build/layout/ccp_tapsel.gds
+build/layout/ccp3_divider.gds: layout/common/divider.tcl netlist/ccp3_divider.spice build/layout/ccp_tapsel.gds
+
+# The reservoirs place their MIM units through a shared file
+build/layout/ccp_cout.gds build/layout/ccp3_cout.gds: layout/common/mim.tcl

@@ -31,6 +31,7 @@
 * String
 * ------------------------------------------------------------------------------
 * Typed out by scripts/gen_divider_string.tcl ccp3, down to the last lower unit
+* layout/common/divider.tcl reads these lines and draws the units in their order
 
 * VOUT to HALF, 653 units (65 long, 3 fine)
 XRH1    VOUT       upper_1    VSS sky130_fd_pr__res_high_po w=1 l=35.52
@@ -240,12 +241,5 @@ XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * ------------------------------------------------------------------------------
 XSEL tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 TAP SEL0 SEL1 SEL2 SEL3 SEL4 SEL5
 +    SEL6 SEL7 VDD VSS ccp_tapsel
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-CW1 TAP  VSS 5f
-CW2 VOUT VSS 10f
-CW3 HALF VSS 10f
 
 .ends ccp3_divider

@@ -41,6 +41,7 @@
 * String
 * ------------------------------------------------------------------------------
 * Typed out by scripts/gen_divider_string.tcl, down to the last lower unit
+* layout/common/divider.tcl reads these lines and draws the units in their order
 
 * upper string, 630 units (63 long)
 XRU1    VOUT       upper_1    VSS sky130_fd_pr__res_high_po w=1 l=35.52
@@ -223,14 +224,5 @@ XCB tap3 VSS  sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 * ------------------------------------------------------------------------------
 XSEL tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 TAP SEL0 SEL1 SEL2 SEL3 SEL4 SEL5
 +    SEL6 SEL7 VDD VSS ccp_tapsel
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* Plain capacitors stand for routing until the block is drawn, and for the
-* bottom plate of XCT, which the MIM model leaves out.
-CW1 TAP  VSS 5f
-CW2 VOUT VSS 10f
 
 .ends ccp_divider

@@ -1,5 +1,5 @@
 # ==============================================================================
-# measures_test.tcl  Tests of the stage and trim measures
+# measures_test.tcl  Tests of the bench measures
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -171,5 +171,37 @@ check "mim, 4.2 V on the listed pair"       {[near [figure $log mim_max_v] 4.2 0
 check "mim, stage without RX, refused"      {[refused measures_mim_norx mim_max_v]}
 check "mim, window after the run, refused"  {[refused measures_mim_late mim_max_v]}
 check "mim, odd node list, refused"         {[refused measures_mim_odd mim_max_v]}
+
+# ------------------------------------------------------------------------------
+# Capacitance: known value, other loads and runs refused
+# ------------------------------------------------------------------------------
+
+lassign [simulate measures_cap_known] status log
+check "capacitance, known, run"                     {$status == 0}
+check "capacitance, 47.5 pF"                        {[near [figure $log c_pf] 47.5 0.05]}
+
+check "capacitance, inductive load, refused"        {[refused measures_cap_inductive c_pf]}
+check "capacitance, unknown source, refused"        {[refused measures_cap_nosource c_pf]}
+check "capacitance, three frequencies, refused"     {[refused measures_cap_sweep c_pf]}
+check "capacitance, other frequency, refused"       {[refused measures_cap_otherfreq c_pf]}
+
+# ------------------------------------------------------------------------------
+# Divider: known thresholds, slowest code either side, bad runs refused
+# ------------------------------------------------------------------------------
+
+set divider_figures {vth_c0_v vth_c3_v vth_c7_v tau_ns istring_ua}
+
+foreach {name code} {measures_divider_known 2 measures_divider_late 6} {
+    lassign [simulate $name] status log
+    check "divider, slowest code $code, run"         {$status == 0}
+    check "divider, code 0 at 3.6 V"                 {[near [figure $log vth_c0_v] 3.6 0.001]}
+    check "divider, code 3 at 3.9 V"                 {[near [figure $log vth_c3_v] 3.9 0.001]}
+    check "divider, code 7 at 4.3 V"                 {[near [figure $log vth_c7_v] 4.3 0.001]}
+    check "divider, 20 ns tap at code $code"         {[near [figure $log tau_ns] 20.5 1.0]}
+    check "divider, 4 uA string"                     {[near [figure $log istring_ua] 4.0 0.01]}
+}
+
+check "divider, no TAP node, refused"              {[refused measures_divider_notap $divider_figures]}
+check "divider, run too short, refused"            {[refused measures_divider_short $divider_figures]}
 
 finish $work

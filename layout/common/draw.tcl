@@ -39,6 +39,26 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
+# met1 vertical into a met2 track: met1 is widened along y, met2 along x
+proc track_via1 {x y} {
+    centred $x $y 0.26 0.26
+    paint via1
+    centred $x $y 0.26 0.36
+    paint m1
+    centred $x $y 0.36 0.26
+    paint m2
+}
+
+# Well tap strip along x, contacts on li and metal 1
+proc tap {kind x1 x2 y} {
+    lassign [dict get {p {psc psd} n {nsc nsd}} $kind] contact diffusion
+    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.125}] [expr {$x2 + 0.12}] [expr {$y + 0.125}]
+    box [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
+    sky130::mcon_draw
+}
+
 # ------------------------------------------------------------------------------
 # Wires and pins
 # ------------------------------------------------------------------------------

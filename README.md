@@ -5,7 +5,7 @@ an on-chip NMOS high-side load switch from a 1.62 to 1.98 V supply over
 -40 to 125 C. Two cross-coupled doubler stages on 5 V devices pump the supply
 to about three times VDD. A res_high_po divider, a trim mux and a clocked
 comparator skip clock cycles to hold the output at the selected code. The
-flying capacitors are 9.75 pF a branch and the output reservoir 62.5 pF. The
+flying capacitors are 9.75 pF a branch and the output reservoir 65 pF. The
 switches are sized by the time-response method for reverse current, and
 their width is then chosen on reverse charge as well as output. They take
 their gates from two small unloaded pairs on the stage's own plates, so they
@@ -34,7 +34,7 @@ reservoir. ccp_top chains two stages to 4.0 V:
    │P1   │P2           │
  ccp_clkbuf x 4 (one per flying capacitor)
    │     │             │
- VDD ─► ccp_stage ─ VMID ─► ccp_stage ─► VOUT ── ccp_cout 62.5 pF
+ VDD ─► ccp_stage ─ VMID ─► ccp_stage ─► VOUT ── ccp_cout 65 pF
         (well rails)         (well rails)
 ```
 
@@ -178,18 +178,31 @@ regulation row.
 
 ## 4. Layout
 
-The three cells of the core are drawn: the clock generator, the bottom-plate driver and the
-stage. The table below gives their sizes, each from `signoff run` on the cell's own
-configuration in `signoff/` on this machine (zero DRC errors in the KLayout deck and Magic's
-full rules, LVS match). The whole-circuit benches simulate all three as extracted, capacitance
-only. The divider, comparator, output capacitor and controller are simulated as schematics.
-A picture of each drawn cell is in `doc/` (`layout_CELL.png`).
+Every analog block of both top cells is drawn by a Magic Tcl script from the kit's device
+generators (`layout/`). The table below gives their sizes and the row of each block's own
+configuration in `signoff/`, each from `signoff run` on this machine (zero DRC errors in the
+KLayout deck and Magic's full rules, LVS match). The whole-circuit benches simulate every
+analog block as extracted, capacitance only, and the controller as its netlist mapped to kit
+cells. The top level is not drawn yet, so the wires between blocks are estimated capacitors in
+`ccp_top` and `ccp3_top`. A picture of each drawn cell is in `doc/` (`layout_CELL.png`).
 
 | Cell | Size | Area | Row of its own configuration |
 |---|---|---|---|
 | ccp_clkgen | 9.00 x 28.25 um | 254.25 um2 | P1 to P2 dead time at least 0 ns (0.065 ns at ff_hot, extracted, loaded by four plate drivers) |
 | ccp_clkbuf | 9.00 x 16.30 um | 146.70 um2 | Slowest plate edge on a real stage at most 1.0 ns (0.21 ns at tt, 0.21 ns at ss_cold, 0.23 ns at ff_hot, extracted) |
 | ccp_stage | 149.5 x 215.4 um | 32,201 um2 | Largest junction forward bias at most 0.4 V (0.162 to 0.176 V over tt, ss_cold and ff_hot, worst at tt, extracted, stage 1 open loop at 20 uA) |
+| ccp_divider | 222.0 x 66.4 um | 14,743 um2 | Threshold of code 3 from 3.967 to 3.987 V (3.9743 to 3.9774 V, extracted, comparator as its load) |
+| ccp3_divider | 260.5 x 69.9 um | 18,210 um2 | Threshold of code 3 from 4.947 to 4.972 V (4.9584 to 4.9615 V, extracted, comparator and reservoir as its load) |
+| ccp_tapsel | 88.0 x 15.0 um | 1,320 um2 | placed whole in both dividers, judged by their rows |
+| ccp_comparator | 82.7 x 33.45 um | 2,766 um2 | Decision at 2 mV at most 10 ns (1.08 ns at ff_hot to 5.62 ns at ss_cold, extracted, TAP through 250 kohm) |
+| ccp_cout | 158.3 x 264.4 um | 41,844 um2 | Capacitance at least 35 pF (60.7 pF at ss_cold to 76.3 pF at ff_hot, extracted) |
+| ccp3_cout | 236.0 x 365.8 um | 86,329 um2 | Capacitance at least 35 pF (58.3 pF at ss_cold to 73.3 pF at ff_hot, extracted, series pair with MID held by 388 kohm) |
+
+The divider string is one row of 1 um wide res_high_po units with a dummy at each end, read
+from the schematic by `layout/common/divider.tcl`. The comparator's input pair is a
+common-centroid row (D A B B A D) and its StrongARM latch is mirrored about its axis. The
+reservoirs are arrays of the flying capacitors' 28.4 um MIM unit; ccp3's stacks a
+cap_mim_m3_2 unit on each cap_mim_m3_1 unit, with the shared plate brought out as MID.
 
 ## 5. Use
 
