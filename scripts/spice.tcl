@@ -20,9 +20,14 @@ proc run_deck {name deck netlist} {
     set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     write_file $path [join [list "* $name: $deck" ".include $env(SIGNOFF_HEADER)" \
         ".include $kit" ".include $netlist" {*}$body] \n]
-    # includes within includes are found from the project's root
     write_file [file join $env(SIGNOFF_DIR) .spiceinit] \
-        "set num_threads=1\nset ngbehavior=hsa\nset norefvalue\nset sourcepath = ( $spice_root )"
+        "set num_threads=1\nset ngbehavior=hsa\nset norefvalue"
+    # Includes within includes are found through a link to the benches, because
+    # ngspice lowercases a sourcepath and misses a root with capitals in it
+    set link [file join $env(SIGNOFF_DIR) bench]
+    if {[catch {file lstat $link stat}]} {
+        file link -symbolic $link [file join $spice_root bench]
+    }
     set log [file join $env(SIGNOFF_DIR) $name.log]
     if {[catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh $env(SIGNOFF_DIR) $path >& $log}]} {
         error "ngspice failed on $name, see $log"

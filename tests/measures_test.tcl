@@ -23,8 +23,12 @@ proc simulate {name} {
     puts $channel [join $body \n]
     close $channel
     set channel [open [file join $work .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset norefvalue\nset sourcepath = ( $root )"
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset norefvalue"
     close $channel
+    set link [file join $work bench]
+    if {[catch {file lstat $link stat}]} {
+        file link -symbolic $link [file join $root bench]
+    }
 
     set log [file join $work $name.log]
     set status [catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh $work $name.sp >& $log}]
