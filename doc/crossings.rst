@@ -80,7 +80,7 @@ they have not been run on the 9.75 pF driver.
 
 The second command of ``make crossings`` runs the comparator and divider
 benches on their extracted layouts at nine cases. The table gives that run
-on the drawn blocks of the working tree that became commit {COMMIT}. The
+on the drawn blocks of commit bc0d86d (Gear integration, default solver). The
 comparator made all six decisions at 2 mV overdrive in every case, and the
 code 3 threshold of the divider stayed within 3.9728 to 3.9783 V, inside the
 3.967 to 3.987 V of its row.

@@ -22,16 +22,17 @@ OUT - VDD from two small replica doublers.
 
 Every figure below names the run that made it and where it comes from:
 
-- extracted: the whole circuit with the stage, plate drivers and clock
-  generator extracted from their layout (capacitance only), and the
-  divider, comparator, output capacitor and controller (mapped to kit
-  cells) as schematics;
+- extracted: the whole circuit, or a block bench, with every analog block
+  (stages, plate drivers, clock generator, divider with its tap selector,
+  comparator and reservoir) extracted from its layout (capacitance only),
+  and the controller mapped to kit cells and run from their SPICE
+  netlists;
 - schematic: a block bench on the block's schematic;
 - model: the real-number model, fitted at the corner ("ccp pump model").
 
-Unless a row says otherwise, the run is the sign-off run of commit e095a36
-(``signoff run signoff/ccp.toml`` on an 8-core machine), with the corners
-of the table in section 3.
+Unless a row says otherwise, the run is the sign-off run of commit 08a78c1
+(``signoff run signoff/ccp.toml`` in CI on an 8-core machine), with the
+corners of the table in section 3.
 
 1. Block diagram
 ================
@@ -115,151 +116,151 @@ corners, with the limit of the specification.
      - Source
    * - Regulated output (V)
      - 20 uA, 50 pF, code 3
-     - 3.995
-     - 4.001
-     - 4.029
+     - 3.987
+     - 4.000
+     - 4.019
      - 3.88 to 4.12
      - extracted
    * - Regulated output, mismatch (V)
      - 10 samples a corner
-     - 3.982
+     - 3.975
      -
-     - 4.043
+     - 4.042
      - 3.88 to 4.12
      - extracted
    * - Output ripple, peak to peak (V)
      - 20 uA, 50 pF
-     - 0.084
-     - 0.097
-     - 0.143
+     - 0.081
+     - 0.092
+     - 0.147
      - 0.200 max
      - extracted
    * - Start-up time to 90 % (us)
      - 20 uA, from EN
-     - 1.50
-     - 1.87
-     - 2.72
+     - 1.55
+     - 1.95
+     - 2.83
      - 10 max
      - extracted
    * - EN to READY (us)
      - 20 uA
-     - 1.95
-     - 2.45
-     - 3.65
+     - 2.05
+     - 2.55
+     - 3.85
      -
      - extracted
    * - VMID below VDD (us)
      - from EN
-     - 0.62
-     - 0.74
-     - 0.91
+     - 0.64
+     - 0.76
+     - 0.94
      - 1 max
      - extracted
    * - Open-loop output (V)
      - 20 uA, no divider
-     - 4.588
-     - 5.156
-     - 5.703
+     - 4.587
+     - 5.155
+     - 5.702
      -
      - extracted
    * - Efficiency (%)
      - 20 uA
-     - 39.4
-     - 46.8
-     - 52.1
+     - 40.4
+     - 46.6
+     - 51.0
      - 45 min at tt (goal)
      - extracted
    * - Supply current in regulation (uA)
      - 20 uA
-     - 92.2
-     - 92.2
-     - 99.0
+     - 90.3
+     - 92.6
+     - 109.1
      -
      - extracted
    * - Peak supply current (mA)
      - 20 uA
-     - 4.69
-     - 8.02
-     - 9.61
+     - 4.68
+     - 7.87
+     - 9.77
      -
      - extracted
    * - No-load supply current (uA)
      - no load
-     - 27.1
-     - 30.9
-     - 46.4
+     - 27.4
+     - 30.6
+     - 47.3
      - 80 max
      - extracted
    * - Reverse over forward charge (%)
      - open loop, 20 uA
-     - 3.42
-     - 3.52
+     - 3.45
+     - 3.48
      - 4.48
      - 10 max (5 goal)
      - extracted
    * - Junction forward bias (V)
      - regulation, start-up, open loop
-     - 0.213
-     - 0.221
-     - 0.246
+     - 0.211
+     - 0.228
+     - 0.256
      - 0.4 max
      - extracted
    * - Gate-oxide voltage (V)
      - open loop, 20 uA
-     - 3.125
+     - 3.124
      - 3.510
-     - 3.884
+     - 3.886
      - 5.5 max
      - extracted
    * - Gate-oxide voltage (V)
      - from EN to regulation
      - 3.693
-     - 4.212
-     - 4.487
+     - 4.210
+     - 4.486
      - 5.5 max
      - extracted
    * - Junction voltage (V)
      - open loop, 20 uA
-     - 4.591
-     - 5.159
-     - 5.708
+     - 4.590
+     - 5.158
+     - 5.707
      - 10.5 max
      - extracted
    * - Gate-drive pair swing (% of plate swing)
      - from the first plate edge
-     - 94.30
-     - 94.57
-     - 94.78
+     - 94.31
+     - 94.31
+     - 95.13
      - 90 min
      - extracted
    * - Gate drive of the main switches (% of VDD)
      - open loop, 20 uA
      - 94.23
      - 94.67
-     - 94.96
+     - 94.97
      - 90 min
      - extracted
    * - Re-enable to first pumped cycle (ns)
      - after 3 us with EN low
      -
-     - 110.8
+     - 110.9
      -
      - 150 max
      - extracted
    * - Comparator decision (ns)
      - TAP 2 mV from VREF
-     - 0.44
-     - 0.64
-     - 2.26
+     - 1.07
+     - 1.58
+     - 5.59
      - 10 max
-     - schematic
+     - extracted
    * - Tap time constant (ns)
      - worst code
-     - 2.46
-     - 2.89
-     - 4.00
+     - 3.28
+     - 3.83
+     - 5.34
      - 30 max
-     - schematic
+     - extracted
 
 The open-loop output is the pump bench's, with the divider left off and
 ammeters at every switch. The junction forward bias row is the largest
@@ -290,23 +291,23 @@ corner, at the corner's own supply (model bench of the same run).
 Code  tt (transi-  tt (model)  ss_cold (model)  ff_hot (model)
       stors)
 ====  ===========  ==========  ===============  ==============
-0     3.6901       3.7061      3.6825           3.7301
-1     3.8030       3.8131      3.7885           3.8383
-2     3.8960       3.9149      3.8920           3.9381
-3     3.9984       4.0141      4.0022           4.0396
-4     4.1024       4.1108      4.0978           4.1340
-5     4.2081       4.2118      4.1968           4.2352
-6     4.3129       4.3188      4.3034           4.3417
-7     4.4114       4.4141      4.4011           4.4391
+0     3.6896       3.7086      3.6848           3.7249
+1     3.7994       3.8127      3.7888           3.8306
+2     3.8929       3.9140      3.8918           3.9292
+3     3.9981       4.0136      4.0021           4.0333
+4     4.0992       4.1089      4.0955           4.1302
+5     4.1991       4.2107      4.1965           4.2313
+6     4.3021       4.3178      4.3024           4.3401
+7     4.4100       4.4128      4.4009           4.4367
 ====  ===========  ==========  ===============  ==============
 
 The trim bench starts just above code 7 and steps the codes downwards,
 code 7 for 2.6 us and every later code for 2.2 us, so the output decays
 onto each new threshold and no code is read from the overshoot of a
 climb. Each code is averaged from its first burst start to its last, over
-whole skip periods. Steps between adjacent codes lie between 93.0 and
-112.9 mV on the transistors at tt (limits 70 and 130 mV), and between
-94.4 and 110.2 mV in the model at every corner.
+whole skip periods. Steps between adjacent codes lie between 93.5 and
+109.8 mV on the transistors at tt (limits 70 and 130 mV), and between
+93.5 and 110.3 mV in the model at every corner.
 
 ``make model-trim`` runs every code at 1.62, 1.8 and 1.98 V at each
 corner, with each corner's parameters scaled to the other supplies ("ccp
@@ -338,26 +339,27 @@ VOUT first reaches regulation       READY rises at the edge that ends the first
 ==================================  ==============================================
 
 The tap stays selected while EN is low, so a re-enable after the output
-has decayed pumps on the first synchronised cycle, 110.8 ns from EN to the
-first PUMP_EN at tt (extracted). In the startup bench READY rises 2.45 us
+has decayed pumps on the first synchronised cycle, 110.9 ns from EN to the
+first PUMP_EN at tt (extracted). In the startup bench READY rises 2.55 us
 after EN at tt, after the output has first crossed its threshold, and
-1.95 to 3.65 us over the corners.
+2.05 to 3.85 us over the corners.
 
 7. Supply current
 =================
 
 The table gives the supply current of the whole IP by corner (extracted).
 The no-load figure is averaged from the start of one burst to the start
-of a later one, over whole skip periods (4.0 us at tt, 7.1 us at ss_cold
-and 6.6 us at ff_hot). The controller alone draws under 0.04 uA static
+of a later one, over whole skip periods (4.3 us at tt and 7.2 us at
+ss_cold). At ff_hot the idle bench saw no second burst start, and its mean
+is taken over the fixed 6.5 us window. The controller alone draws under 0.04 uA static
 and 0.9 to 2.0 uA clocked with EN low (schematic).
 
 ==========  ============  ===========================  ==========
 Corner      No load (uA)  20 uA load, regulating (uA)  Peak (mA)
 ==========  ============  ===========================  ==========
-tt          30.9          92.2                         8.02
-ss_cold     27.1          96.7                         4.69
-ff_hot      46.4          99.0                         9.61
+tt          30.6          92.6                         7.87
+ss_cold     27.4          90.3                         4.68
+ff_hot      47.3          109.1                        9.77
 ==========  ============  ===========================  ==========
 
 8. Layout
@@ -377,7 +379,7 @@ shared plate brought out as MID. The top level is not drawn yet. The
 controller is placed and routed by the OpenROAD flow ("ccp_ctrl logic
 flow") on a 50 x 50 um die, 543 um2 of cells, with no routing violation
 and 9.43 ns of setup and 0.149 ns of hold slack over its slow and fast
-corners (flow of the sign-off run of commit e095a36).
+corners (flow of the sign-off run of commit 08a78c1).
 
 The table gives the size of each drawn cell.
 
@@ -451,17 +453,20 @@ point (24.2 %) reads low against the model's 35.3 %.
 
 The fastest plate edge is the one row of the specification that is not
 met. It stands in ``signoff/pending`` with its figures. The edges on the
-stage's own plates run from 0.155 ns at ff_hot to 0.233 ns at ss_cold
-against a 0.5 ns minimum, which is out of reach. The worst switch for
-reverse charge is the stage-2 output PMOS. Its own plate falls while its
-gate, riding the rising plate of the other branch, still holds it on, so it
+stage's own plates run from 0.150 ns at ff_hot to 0.229 ns at ss_cold
+against a 0.5 ns minimum (sign-off run of 08a78c1), which is out of
+reach. The worst switch for reverse charge is the stage-2 output PMOS. Its
+own plate falls while its gate, riding the rising plate of the other branch, still holds it on, so it
 drains VOUT into the flying capacitor for as long as the plates are
 mid-swing, and slower edges cost reverse charge. On the earlier stage,
 whose switches took their gates from the flying nodes, a 9 um output PMOS
 in the plate driver gave 0.38 to 0.48 ns edges and 7.7 % reverse charge at
 tt. The half-width switches now hold 4.48 % at ff_hot against the 5 % goal.
 
-Efficiency at ff_hot is 39.4 %. The goal of 45 % is set at tt only.
+Efficiency at ff_hot is 40.4 %. The goal of 45 % is set at tt only.
+
+The drawn blocks of ccp add up to 0.125 mm2, against the 0.1 mm2 of the
+design plan. The two stages take 0.064 mm2 and the reservoir 0.042 mm2.
 
 11. Three-stage mode, ccp3
 ==========================
@@ -484,12 +489,11 @@ each sees at most 2.8 V, within the 5.0 V to which the kit's MIM model is
 valid. In regulation V2 settles near (VDD + 2 VOUT)/3, and no flying
 capacitor sees more than V2.
 
-The table below is from the sign-off run of commit bbfea4e
-(``signoff run signoff/ccp3.toml`` in CI on an 8-core machine), with the
-stage, plate drivers and clock generator extracted and the divider,
-comparator, reservoir and controller as schematics. Empty cells are
-corners at which CI does not run the bench. Efficiency is a goal at tt
-only, and is 35.6 % at ff_hot. The pump and model benches run
+The table below is from the sign-off run of commit 08a78c1
+(``signoff run signoff/ccp3.toml`` in CI on an 8-core machine), with every
+analog block extracted and the controller mapped to kit cells. Empty cells
+are corners at which CI does not run the bench. Efficiency is a goal at tt
+only, and is 35.5 % at ff_hot. The pump and model benches run
 open loop at a load per corner (iload_open: 112, 65 and 165 uA at tt,
 ss_cold and ff_hot) that holds VOUT near 5.3 V, because at 20 uA the
 output would near 7.5 V at ff_hot.
@@ -507,71 +511,71 @@ output would near 7.5 V at ff_hot.
      - Unit
    * - Mean output, code 3
      - 20 uA, 50 pF
-     - 4.9940
-     - 4.9762
-     - 5.0111
+     - 4.9880
+     - 4.9761
+     - 5.0102
      - 4.85 to 5.15
      - V
    * - Mean output, 3 mismatch samples
      - code 3
-     - 
-     - 4.9699 to 4.9850
-     - 5.0033 to 5.0226
+     -
+     - 4.9651 to 4.9764
+     - 4.9900 to 5.0082
      - 4.85 to 5.15
      - V
    * - Ripple, peak to peak
      - 20 uA
-     - 110
-     - 98
-     - 138
+     - 107
+     - 96
+     - 135
      - at most 200
      - mV
    * - Highest output, code 7
      - 20 uA
-     - 
-     - 
-     - 5.4112
+     -
+     -
+     - 5.4091
      - at most 5.45
      - V
    * - V2 in regulation
      - code 3
-     - 3.931
+     - 3.928
      - 3.857
-     - 3.954
-     - 
+     - 3.953
+     -
      - V
    * - Start-up, EN to 90 %
      - 20 uA, from disabled
-     - 2.71
-     - 3.76
-     - 2.25
+     - 2.78
+     - 3.86
+     - 2.28
      - at most 10
      - us
    * - EN to READY
      - 20 uA
-     - 3.35
-     - 4.75
-     - 2.75
-     - 
+     - 3.45
+     - 4.95
+     - 2.85
+     -
      - us
    * - Efficiency
      - 20 uA, code 3
      - 44.8
-     - 49.1
-     - 35.6
+     - 48.9
+     - 35.5
      - at least 40 at tt (goal)
      - %
    * - No-load supply current
      - code 3
-     - 37.8
-     - 
-     - 
+     - 37.0
+     -
+     -
      - at most 80 at tt
      - uA
    * - Share of cycles pumped
      - 20 uA
      - 18.1
-     - 23.3
+     - 23.5
      - 13.6
      - at most 90
      - %
@@ -579,100 +583,100 @@ output would near 7.5 V at ff_hot.
      - in regulation
      - 3.955
      - 3.876
-     - 4.041
+     - 4.040
      - at most 5.0
      - V
    * - Junction forward bias
      - regulation
-     - 0.183
-     - 0.138
-     - 0.198
+     - 0.211
+     - 0.136
+     - 0.229
      - at most 0.4
      - V
    * - Junction forward bias
      - start-up
-     - 0.186
-     - 0.181
-     - 0.199
+     - 0.216
+     - 0.183
+     - 0.224
      - at most 0.4
      - V
    * - Gate-oxide voltage
      - start-up
-     - 4.12
-     - 3.90
+     - 4.13
+     - 3.91
      - 4.46
      - at most 5.5
      - V
    * - Gate-drive pair swing
      - from the first edge
-     - 94.1
-     - 93.9
-     - 94.9
+     - 94.4
+     - 94.2
+     - 95.1
      - at least 90
      - %
    * - V1 below VDD after EN
      - start-up
-     - 0.98
-     - 1.01
-     - 0.86
+     - 0.99
+     - 1.03
+     - 0.87
      - at most 1.5
      - us
    * - Open-loop output
      - iload_open
-     - 
-     - 
-     - 5.313
+     -
+     -
+     - 5.312
      - 5.1 to 5.45
      - V
    * - Reverse charge, worst switch
      - open loop, iload_open
-     - 
-     - 
-     - 0.22
+     -
+     -
+     - 0.24
      - at most 10 (goal 5)
      - %
    * - Gate-oxide voltage, junction voltage
      - open loop, iload_open
-     - 
-     - 
-     - 4.35, 6.04
+     -
+     -
+     - 4.36, 6.04
      - at most 5.5, 10.5
      - V
    * - Plate crossing spread
      - open loop
-     - 
-     - 
-     - 0.04
+     -
+     -
+     - 0.05
      - at most 0.2
      - ns
    * - Model against transistors
      - open loop, iload_open
-     - 0.42
-     - 0.14
-     - 0.68
+     - 0.40
+     - 0.12
+     - 0.67
      - at most 3
      - %
 
-The trim bench at tt gave the codes below (20 uA), and ``make
-model-records-ccp3`` gives the table over corners and supply in "ccp pump
-model", section 7: every code regulates at every corner and supply, and
+The trim bench at tt gave the codes below (20 uA, sign-off run of
+08a78c1), and ``make model-records-ccp3`` gives the table over corners and
+supply in "ccp pump model", section 7: every code regulates at every corner and supply, and
 the output rises some 40 mV from a 1.62 to a 1.98 V supply.
 
 =====  =============  ============
 Code   Threshold (V)  Mean VOUT (V)
 =====  =============  ============
-0      4.706          4.7502
-1      4.793          4.8318
-2      4.882          4.9253
-3      4.959          4.9940
-4      5.055          5.0892
-5      5.138          5.1681
-6      5.224          5.2453
-7      5.313          5.3386
+0      4.706          4.7416
+1      4.793          4.8237
+2      4.882          4.9131
+3      4.959          4.9897
+4      5.055          5.0821
+5      5.138          5.1580
+6      5.224          5.2458
+7      5.313          5.3332
 =====  =============  ============
 
-Steps run from 68.8 to 95.2 mV against 80 +- 24 mV, and code 0 and code 7
-meet their 4.76 V and 5.32 V bounds by 9.8 and 18.6 mV.
+Steps run from 75.9 to 92.4 mV against 80 +- 24 mV, and code 0 and code 7
+meet their 4.76 V and 5.32 V bounds by 18.4 and 13.2 mV.
 
 Figure 5 shows a start-up of ccp3 at tt with 20 uA: VOUT, V1, V2 and READY
 from EN, from ``make datasheet-ccp3`` at commit 01eb2b8 (9 us run,

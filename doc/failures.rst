@@ -245,7 +245,7 @@ their own folders and make the deck's includes absolute, but pump.inc now
 includes the stage measures itself, and ngspice looks for a nested include
 beside the including file and in the working folder. Fix: the commands'
 .spiceinit sets sourcepath to the project's root, and so do the measure
-tests.
+tests (since replaced by a link, section 20).
 The widening run at ss_cold then gave -0.277 %, as before.
 
 15. CI over its time budget with ccp3 beside ccp
@@ -300,3 +300,30 @@ wires the code 5 switch to tap 4 changed only netlist/ccp_tapsel.spice, so
 it would have moved no figure. Fix: the fault now makes the same slip in
 the schematic and in the layout, as a copied slice would, so LVS still
 matches and the model's trim row must catch it.
+
+19. CI over its time budget with every block extracted
+------------------------------------------------------
+
+The first CI run with the divider, comparator and reservoirs drawn (commit
+bc0d86d) took 31.9 min on 8 cores and 205.3 processor-minutes against 25
+min and 200. Every whole-circuit run was slower under load: the regulate
+runs took 150 to 180 s against 76 to 109 s in the CI run of cdfe54b, and
+ccp3's trim run 14 min against 10 min. Eight copies of the regulate deck at once ran
+87 to 95 s against 66 to 78 s for the previous circuit, because the
+extracted comparator adds timepoints and the extracted divider's coupling
+capacitors make each step dearer (simulation settings, section 4). Fix:
+every configuration solves with KLU, which ran the eight copies in 69 to
+74 s with the same figures. The next CI run took 20.8 min and 144.5
+processor-minutes.
+
+20. The widening bench failed in a clone with a capital in its path
+-------------------------------------------------------------------
+
+The same CI run failed the widening row: "Could not find include file
+bench/junctions.inc". The clone sat in /tmp/ci14.ozIj, and ngspice
+lowercases the directories that .spiceinit sets as its sourcepath, so it
+looked in /tmp/ci14.ozij. The earlier CI runs had lowercase paths, and the
+signoff command's own runs are not affected. Fix: the command benches and
+the measure tests run each deck beside a link named bench to the
+project's benches, and .spiceinit no longer sets a sourcepath. The
+widening bench then ran in /tmp/MixCase.Ab (-0.281 % at ss_cold).

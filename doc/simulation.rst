@@ -2,7 +2,8 @@
 ccp simulation settings
 =====================================
 
-Every deck runs ngspice with Gear integration and one thread. The
+Every deck runs ngspice with Gear integration, the KLU sparse solver and
+one thread. The
 whole-circuit decks take VDD and VSS through 1 nH and 0.5 ohm each, and
 measure the output against the IP's own ground (VOUT - VSSI), because the
 load and the output capacitor return there and the ground node bounces on
@@ -250,3 +251,28 @@ ngspice reads the count of a repeat when it enters the enclosing loop, so
 a list that the loop itself builds cannot set the count of a repeat nested
 in it. junctions.inc therefore collects every device of every stage first
 and checks them in loops of their own.
+
+ngspice lowercases the directories of its sourcepath, so an include within
+an include was not found in a clone whose path held a capital letter (ccp
+design failures, section 20). The project's command benches and the
+measure tests therefore run each deck beside a link named bench to the
+project's benches, and every include names its file from there.
+
+4. Run time
+===========
+
+With every analog block extracted, the regulate deck at tt on the commit
+bc0d86d circuit took 75 s alone, as before, but 87 to 95 s with eight
+copies at once on the 8-core machine, against 66 to 78 s for the circuit
+of cdfe54b. The extracted comparator adds 11 % of timepoints (8590
+against 7747), and the extracted divider, whose coupling capacitors join
+its string, taps and bus, makes each step dearer: with the divider as
+schematic the eight copies took 71 to 78 s, with the comparator as
+schematic 78 to 88 s. The CI run of bc0d86d took 31.9 min and 205.3
+processor-minutes.
+
+ngspice's KLU solver ran the same deck in 41 to 50 s alone and 69 to 74 s
+with eight copies at once, with vout_mean, ripple_pp, fwd_max_v and
+mim_max_v equal to five digits (3.99976 V, 92.50 mV, 0.16634 V,
+4.0425 V), so every configuration now uses it. The CI run of the commit
+that made this change took 20.8 min and 144.5 processor-minutes.
