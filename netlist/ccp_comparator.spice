@@ -6,7 +6,8 @@
 *
 * Input offset at TAP is about 2.0 mV sigma by the kit's matching constants
 * (input pair 1.5, StrongARM pair 0.8, latch 0.7, bleed 0.6, loads 0.5 mV,
-* with a preamp gain of 6 to 7.5) and 2.2 mV over 10 mismatch samples.
+* with a preamp gain of 6 to 7.5) and 2.2 mV over 10 mismatch samples of
+* the schematic.
 
 .subckt ccp_comparator CLK TAP VREF CMP VDD VSS
 
