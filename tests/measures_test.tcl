@@ -3,6 +3,8 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root scripts files.tcl]
+source [file join $root scripts spice.tcl]
 set work [work_folder measures_test]
 
 # The decks run in the scratch folder, so their includes are made absolute
@@ -22,13 +24,7 @@ proc simulate {name} {
     set channel [open [file join $work $name.sp] w]
     puts $channel [join $body \n]
     close $channel
-    set channel [open [file join $work .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset norefvalue"
-    close $channel
-    set link [file join $work bench]
-    if {[catch {file lstat $link stat}]} {
-        file link -symbolic $link [file join $root bench]
-    }
+    spice_folder $work
 
     set log [file join $work $name.log]
     set status [catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh $work $name.sp >& $log}]
