@@ -241,7 +241,7 @@ corners, with the limit of the specification.
      - 90 min
      - extracted
    * - Re-enable to first pumped cycle (ns)
-     - after 3 us with EN low
+     - after 3 us with EN low, EN rising 10 ns before a rising CLK edge
      -
      - 110.9
      -
@@ -261,6 +261,9 @@ corners, with the limit of the specification.
      - 5.34
      - 30 max
      - extracted
+
+EN takes effect at the second rising CLK edge, so an EN rise just after an
+edge adds one CLK period (100 ns), and the 150 ns row is then missed.
 
 The open-loop output is the pump bench's, with the divider left off and
 ammeters at every switch. The junction forward bias row is the largest
@@ -340,9 +343,10 @@ VOUT first reaches regulation       READY rises at the edge that ends the first
 
 The tap stays selected while EN is low, so a re-enable after the output
 has decayed pumps on the first synchronised cycle, 110.9 ns from EN to the
-first PUMP_EN at tt (extracted). In the startup bench READY rises 2.55 us
-after EN at tt, after the output has first crossed its threshold, and
-2.05 to 3.85 us over the corners.
+first PUMP_EN at tt (extracted) with EN rising 10 ns before a rising CLK
+edge, and one CLK period more with EN rising just after one. In the startup
+bench READY rises 2.55 us after EN at tt, after the output has first crossed
+its threshold, and 2.05 to 3.85 us over the corners.
 
 7. Supply current
 =================

@@ -132,8 +132,9 @@ These cases were found later by reading the plan and the specification.
      - The tap register is loaded by every clock and never cleared, so the
        selected tap stays connected while EN is low.
      - rows reenable_first_pump and reenable_recovered (3 us disable,
-       output down to 3.47 V, first pump 111 ns after enable at tt); planted
-       fault tap_cleared_while_disabled (311 ns); Icarus test of ccp_ctrl
+       output down to 3.47 V, first pump 111 ns after an EN rise 10 ns
+       before a rising CLK edge at tt); planted fault
+       tap_cleared_while_disabled (311 ns); Icarus test of ccp_ctrl
    * - S2
      - During the high-phase overlap both bulk NMOS conduct and lift the
        p-well above the stage input, forward-biasing the NMOS source

@@ -129,7 +129,7 @@ the one row missed.
 | Time constant from VOUT to TAP, worst code | at most 30 | 5.342 | ns | ss_cold | 3.2784 | 5.342 | met with every analog block extracted |
 | Share of clock cycles pumped in regulation at 20 uA | at most 90 | 27.555 | % | ss_cold | 11.081 | 27.555 | met with every analog block extracted |
 | Share of clock cycles pumped over the last 1.5 us of start-up | at most 90 | 33.125 | % | ss_cold | 6.644 | 33.125 | met with every analog block extracted |
-| Enable to the first pumped cycle after a 3 us disable | at most 150 | 110.87 | ns | tt | 110.87 | 110.87 | met with every analog block extracted |
+| Enable to the first pumped cycle after a 3 us disable, EN 10 ns before a rising CLK edge | at most 150 | 110.87 | ns | tt | 110.87 | 110.87 | met with every analog block extracted |
 | Output 2 us after a re-enable from a decayed output | at least 3.88, at most 4.12 | 3.9971 | V | tt | 3.9971 | 3.9971 | met with every analog block extracted |
 | Supply current in regulation with no load, every corner | at most 80 | 47.326 | uA | ff_hot | 27.388 | 47.326 | met with every analog block extracted |
 | Largest reverse over forward charge of any switch, mismatch samples | at most 10 | 4.6141 | % | ff_hot sample 1 | 3.9932 | 4.6141 | met with every analog block extracted |
